@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+# at12t library build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap
+CONFIG := signoff/at12t.toml
+
+.PHONY: all cells views test tcltest signoff nand4-word clean
+
+all: cells
+
+# layouts and LEF, from the Tcl generators
+cells:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(MAGIC) cells/build.tcl --gds build/gds --lef build/lef $(CELLS) > build/cells.log 2>&1; \
+	status=$$?; grep '^build' build/cells.log; \
+	if [ $$status -ne 0 ]; then tail -n 30 build/cells.log; echo "cells: failed (exit $$status)"; exit 1; fi; \
+	echo "stage cells: $$(( $$(date +%s) - start )) s"
+
+# committed copies of the built views
+views: cells
+	@mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: tcltest signoff
+
+tcltest:
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(MAGIC) tests/all.tcl > build/tcltest.log 2>&1; \
+	status=$$?; grep -E '^(test:|====|----|[0-9]+ passed)' build/tcltest.log; \
+	echo "stage tcltest: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+# signoff's exit code and last line both count; a run without a verdict fails
+signoff: cells
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	echo "--- open items (signoff/pending) ---"; cat signoff/pending; \
+	verdict=$$(tail -n 1 build/signoff.log); \
+	case "$$verdict" in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; \
+	  *) echo "test: signoff did not pass: $$verdict"; exit 1 ;; \
+	esac
+
+# review run: nand4_1 output fall through one input against the whole word
+nand4-word: cells
+	@mkdir -p build/review
+	signoff extract $(CONFIG) at12t_nand4_1
+	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/nand4_word.spice > build/review/nand4_word.spice
+	OMP_NUM_THREADS=1 ngspice -b build/review/nand4_word.spice 2>&1 | grep '_ps ='
+
+clean:
+	rm -rf build

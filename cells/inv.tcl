@@ -1,0 +1,32 @@
+# at12t inverters
+
+at12t::register at12t_inv_1 at12t::draw_inv_1
+
+proc at12t::draw_inv_1 {} {
+    begin at12t_inv_1 3 {A Y VPWR VGND VPB VNB}
+    rails
+    wells
+    implants
+
+    # devices
+    device nfet 0.69 0.675 0.65 0.15
+    device pfet 0.69 3.03 1.00 0.15
+
+    # gate and input
+    vbar poly 0.69 1.0 2.53 0.15
+    poly_contact 0.69 2.21 h {0.05 0.08}
+    pin A 0.69 2.21
+
+    # supplies
+    vbar li1 0.47 0 0.35
+    vbar li1 0.47 3.53 4.08
+
+    # output
+    rect li1 0.825 0.33 1.235 1.02
+    rect li1 0.825 2.51 1.235 3.55
+    vbar li1 1.15 0.33 3.55
+    pin Y 1.15 1.53 output
+
+    body_pins 0.23 3.23 0.23 1.19
+    finish
+}

@@ -1,0 +1,31 @@
+# at12t Tcl test runner
+
+package require tcltest
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+
+# Collect counts from every test file rather than stopping at the first
+set passed 0
+set failed 0
+set code [catch {
+    foreach file [lsort [glob -directory $here *.test]] {
+        puts "test: [file tail $file]"
+        tcltest::configure -verbose {error} -singleproc 1
+        source $file
+        incr passed $tcltest::numTests(Passed)
+        incr failed $tcltest::numTests(Failed)
+        foreach counter {Total Passed Skipped Failed} {set tcltest::numTests($counter) 0}
+        if {[array size tcltest::skippedBecause]} {
+            error "tests were skipped in [file tail $file]: [array names tcltest::skippedBecause]"
+        }
+    }
+} message]
+if {$code} {
+    puts stderr "test: $::errorInfo"
+    puts "$passed passed, [expr {$failed + 1}] failed"
+    exit 1
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,137 @@
+# Row template tests
+
+source [file join [pwd] cells library.tcl]
+
+set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Start a scratch cell so that the drawing procedures have somewhere to paint
+proc scratch {sites} {
+    at12t::begin at12t_scratch_$sites $sites {A Y VPWR VGND VPB VNB}
+}
+
+tcltest::test pin-on-track {a pin centred on a track is drawn} -setup {scratch 3} -body {
+    at12t::pin A 0.69 2.21
+    set at12t::labelled
+} -result A
+
+tcltest::test pin-off-track-x {a pin 5 nm off an x track is refused} -setup {scratch 3} -body {
+    at12t::pin A 0.695 2.21
+} -returnCodes error -match glob -result "*pin x 0.695 um is not on an li1 track*"
+
+tcltest::test pin-off-track-y {a pin 5 nm off a y track is refused} -setup {scratch 3} -body {
+    at12t::pin A 0.69 2.205
+} -returnCodes error -match glob -result "*pin y 2.205 um is not on an li1 track*"
+
+tcltest::test pin-last-column {the last track inside the cell is accepted} -setup {scratch 3} -body {
+    at12t::on_track 1.15 3.91
+} -result {2 11}
+
+tcltest::test pin-past-width {the first track past the cell's width is refused} -setup {scratch 3} -body {
+    at12t::pin A 1.61 2.21
+} -returnCodes error -match glob -result "*pin x 1.61 um lies outside the cell*"
+
+tcltest::test pin-past-height {the first track past the row's height is refused} -setup {scratch 3} -body {
+    at12t::on_track 0.69 4.25
+} -returnCodes error -match glob -result "*pin y 4.25 um lies outside the 4.08 um row*"
+
+tcltest::test pin-before-origin {a track before the origin is refused} -setup {scratch 3} -body {
+    at12t::on_track -0.23 2.21
+} -returnCodes error -match glob -result "*not on an li1 track*"
+
+tcltest::test pin-garbled {a garbled pin coordinate fails with its name and value} -setup {scratch 3} -body {
+    at12t::pin A 0.6q 2.21
+} -returnCodes error -result "at12t: pin x must be a number, got '0.6q'"
+
+tcltest::test pin-empty {an empty pin coordinate fails as missing} -setup {scratch 3} -body {
+    at12t::pin A "" 2.21
+} -returnCodes error -result "at12t: pin x is missing"
+
+tcltest::test pin-missing-argument {a pin without its y fails} -setup {scratch 3} -body {
+    at12t::pin A 0.69
+} -returnCodes error -match glob -result {wrong # args: should be "at12t::pin name x y ?class?"}
+
+tcltest::test pin-unknown-port {a label that is not one of the cell's ports is refused} -setup {scratch 3} -body {
+    at12t::pin B 0.69 2.21
+} -returnCodes error -match glob -result "*B is not a port of at12t_scratch_3*"
+
+tcltest::test begin-missing-argument {a cell without its site count fails} -body {
+    at12t::begin at12t_scratch
+} -returnCodes error -match glob -result {wrong # args: should be "at12t::begin name sites port_order"}
+
+tcltest::test begin-garbled-sites {a fractional site count is refused} -body {
+    at12t::begin at12t_scratch 2.5 {A}
+} -returnCodes error -result "at12t: site count for at12t_scratch must be a positive whole number, got '2.5'"
+
+tcltest::test begin-zero-sites {a cell of no sites is refused} -body {
+    at12t::begin at12t_scratch 0 {A}
+} -returnCodes error -match glob -result "*positive whole number, got '0'"
+
+tcltest::test begin-bad-name {a cell name without the library prefix is refused} -body {
+    at12t::begin inv_1 3 {A}
+} -returnCodes error -match glob -result "*cell name 'inv_1' must start with at12t_*"
+
+tcltest::test begin-repeated-port {a port listed twice is refused} -body {
+    at12t::begin at12t_scratch 3 {A A}
+} -returnCodes error -match glob -result "*needs a port order with each port once*"
+
+tcltest::test width-whole {1.38 um is three sites} -body {
+    at12t::whole_sites 1.38
+} -result 3
+
+tcltest::test width-fraction {a width 5 nm past a whole site count is refused} -body {
+    at12t::whole_sites 1.385
+} -returnCodes error -match glob -result "*1.385 um is not a whole number of 0.46 um sites*"
+
+tcltest::test grid-off {a coordinate between grid points is refused} -body {
+    at12t::ongrid 0.6925 x
+} -returnCodes error -match glob -result "*x 0.6925 um is off the 0.005 um grid*"
+
+tcltest::test grid-on {a coordinate on the grid is kept} -body {
+    at12t::ongrid 0.695 x
+} -result 0.695
+
+tcltest::test device-garbled {a garbled device width fails} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.6x 0.15
+} -returnCodes error -result "at12t: nfet width must be a number, got '0.6x'"
+
+tcltest::test device-short {a length just under the minimum is refused before the generator clamps it} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.145
+} -returnCodes error -match glob -result "*nfet length 0.145 um is below the 0.15 um minimum*"
+
+tcltest::test device-unknown {an unknown device kind is refused} -setup {scratch 3} -body {
+    at12t::device nokit_nfet 0.69 0.675 0.65 0.15
+} -returnCodes error -match glob -result "*unknown device kind 'nokit_nfet'*"
+
+tcltest::test contact-margin {a poly contact 5 nm inside the side margin is refused} -setup {scratch 3} -body {
+    at12t::poly_contact 0.315 2.21
+} -returnCodes error -match glob -result "*closer than 0.32 um to a side edge*"
+
+tcltest::test contact-at-margin {a poly contact on the side margin is drawn} -setup {scratch 3} -body {
+    at12t::poly_contact 0.32 2.21
+} -result {}
+
+tcltest::test build-unknown-cell {an unknown cell name fails and lists the known cells} -body {
+    at12t::build at12t_inv_3 build/tests/gds build/tests/lef
+} -returnCodes error -match glob -result "at12t: unknown cell 'at12t_inv_3', known cells are *at12t_inv_1*"
+
+tcltest::test build-script-unknown {the build script exits 2 on an unknown cell} -body {
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cells/build.tcl \
+        --gds build/tests/gds --lef build/tests/lef at12t_inv_3 2>@1} output]
+    list $code [string match "*unknown cell 'at12t_inv_3'*" $output]
+} -result {1 1}
+
+tcltest::test build-script-no-cell {the build script fails when no cell is named} -body {
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cells/build.tcl \
+        --gds build/tests/gds --lef build/tests/lef 2>@1} output]
+    list $code [string match "*no cell named*" $output]
+} -result {1 1}
+
+# Every registered cell is drawn on a whole number of sites
+foreach name [at12t::known_cells] {
+    tcltest::test width-$name "$name is a whole number of sites wide" -body {
+        [dict get $at12t::generators $name]
+        lassign [property FIXED_BBOX] x1 y1 x2 y2
+        list [expr {($x2 - $x1) % round($at12t::site_width / $at12t::grid)}] \
+            [expr {($y2 - $y1) * $at12t::grid}]
+    } -result {0 4.08}
+}

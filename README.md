@@ -1,0 +1,72 @@
+# at12t
+
+at12t is a standard-cell library for the SkyWater SKY130 process (sky130A) on a 12-track row, 4.08 um high. It is being built around a tunable asymmetric delay cell for bundled-data pipelines, whose rising edge is delayed by a calibrated time and whose falling edge resets in about one gate delay. Every cell is drawn by Tcl procedures in Magic from the PDK's own device generators, and is signed off by `signoff`.
+
+The library now holds the row template and four central row cells. The delay cells, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
+
+## Cells
+
+| Cell | Function | Sites | Size (um) | Devices (W in um, L = 0.15 um) |
+|---|---|---|---|---|
+| at12t_inv_1 | Y = !A | 3 | 1.38 x 4.08 | n 0.65, p 1.00 |
+| at12t_buf_2 | X = A | 5 | 2.30 x 4.08 | input n 0.65, p 1.00; output 2 x n 0.65, 2 x p 1.00 |
+| at12t_nand4_1 | Y = !(A & B & C & D) | 6 | 2.76 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
+| at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
+
+In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells.
+
+Each cell has the ports of its schematic in `schematics/`, in this order: inputs, output, VPWR, VGND, VPB, VNB. Magic merges the tap's body labels into its supplies, so the tap's LEF has VPWR and VGND only.
+
+## Row template
+
+The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and the procedures that draw rails, wells, implants, boundary, devices, poly contacts and pins, which every cell generator calls.
+
+| Item | Value |
+|---|---|
+| Row height | 4.08 um (12 tracks of 0.34 um) |
+| Site | `at12t`, 0.46 by 4.08 um, CLASS CORE, SYMMETRY Y (`lef/at12t_site.lef`) |
+| Cell symmetry | X Y |
+| Power rails | met1, 0.48 um wide, centred on the top (VPWR) and bottom (VGND) edges, with li1 0.17 um wide under them and an mcon on every li1 track |
+| Signal pins | li1, centred on li1 tracks at x = 0.23 + 0.46 k and y = 0.17 + 0.34 j |
+| N-well | from y = 2.21 um to 0.19 um past the top edge, and 0.19 um past each side |
+| Implants | n+ from the bottom edge to y = 2.21 um and p+ from there to the top edge, across the whole cell; the tap has a p+ island from 0.19 to 1.83 um and an n+ island from 2.59 to 3.89 um |
+| Body pins | VPB on the n-well, VNB on the p-well |
+| Boundary | areaid.standardc (81/4) over the whole cell |
+| Poly contacts | centred at least 0.32 um from a side edge, so that npc stays 0.27 um from a neighbour's |
+
+The n-well edge leaves n diffusion room from about 0.3 to 1.87 um, which holds two stacked segments of a long Mn2 in the delay cell. The implant edges are the same in every logic cell, so cells abut and flip without implant spacing errors. The tap's islands stop 0.38 um short of the logic cells' implant of the same kind.
+
+## Building and testing
+
+You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/` |
+| `make views` | builds, then copies the LEF files into `lef/`, which are committed |
+| `make test` | runs the Tcl tests, builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
+
+`make test` fails when a Tcl test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR. The Tcl tests end with a line "N passed, N failed".
+
+Nothing that the build writes goes over a committed file. After a change to a generator, run `make views` and commit `lef/`. The check rebuilt holds every committed LEF equal to the one just built, so a stale one fails CI.
+
+## Required tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the committed views, the planted faults, and later the models and the specification rows |
+| Magic 8.3 with the sky130A set-up | drawing every cell, GDS and LEF |
+| netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck |
+| GNU make, bash | the build and CI |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the library is not signed off yet.
+
+## Open items
+
+`signoff/pending` lists every check, specification row, cell, planted fault and review case that is not met or not built yet, one a line with its reason. Rows that start with `at12t:` are read by `signoff`; rows that start with `library:` are the project's own. `make test` prints the list at the end of every run. The design review and the case behind each `library:review:` row are in `doc/design_review.rst`.
+
+## CI
+
+`.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
+
+A whole run of `.ci/run` on a clean clone, with HOME set to an empty folder and the run held to two cores (`taskset -c 0,1`), took 12 s: 10 s of it in `make test`, of which `signoff run` took 7 s.

@@ -1,0 +1,3 @@
+# Test inputs
+
+Test inputs that the project writes itself are kept here.
