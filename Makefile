@@ -30,10 +30,13 @@ test: tcltest signoff
 
 tcltest:
 	@mkdir -p build
+	@rm -f build/tcltest.out
 	@start=$$(date +%s); \
 	$(MAGIC) tests/all.tcl > build/tcltest.log 2>&1; \
-	status=$$?; grep -E '^(test:|====|----|[0-9]+ passed)' build/tcltest.log; \
+	status=$$?; cat build/tcltest.out; \
 	echo "stage tcltest: $$(( $$(date +%s) - start )) s"; \
+	if ! tail -n 1 build/tcltest.out | grep -qE '^[0-9]+ passed, 0 failed$$'; then \
+	  echo "tcltest: no clean summary line; see build/tcltest.log"; exit 1; fi; \
 	exit $$status
 
 # signoff's exit code and last line both count; a run without a verdict fails

@@ -4,9 +4,6 @@ at12t::register at12t_buf_2 at12t::draw_buf_2
 
 proc at12t::draw_buf_2 {} {
     begin at12t_buf_2 5 {A X VPWR VGND VPB VNB}
-    rails
-    wells
-    implants
 
     # input stage, drain on the left so its source is shared with the output
     # stage; it has the output fingers' widths because a narrower diffusion

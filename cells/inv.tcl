@@ -4,9 +4,6 @@ at12t::register at12t_inv_1 at12t::draw_inv_1
 
 proc at12t::draw_inv_1 {} {
     begin at12t_inv_1 3 {A Y VPWR VGND VPB VNB}
-    rails
-    wells
-    implants
 
     # devices
     device nfet 0.69 0.675 0.65 0.15

@@ -4,9 +4,6 @@ at12t::register at12t_nand4_1 at12t::draw_nand4_1
 
 proc at12t::draw_nand4_1 {} {
     begin at12t_nand4_1 6 {A B C D Y VPWR VGND VPB VNB}
-    rails
-    wells
-    implants
 
     # series n stack from VGND (left, gate D) to Y (right, gate A) and
     # parallel p devices, both at the contacted pitch

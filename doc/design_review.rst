@@ -1,10 +1,11 @@
 Design review
 =============
 
-The at12t plan was reviewed before design work started, and a second set of
-cases was raised later against the plan and the specification. Each row below
-gives a case that breaks the plan as it stood, how severe it is, what was
-changed, and the test or run that covers it. Where that test does not exist
+The rows below come from the design review of the at12t architecture, held
+before design work started, and from a second set of cases raised later
+against the architecture and the specification. Each row gives a case that
+breaks the architecture as it stood, how severe it is, what was changed, and
+the test or run that covers it. Where that test does not exist
 yet, the row names the issue that builds it, and signoff/pending holds a
 ``library:review:N`` row until it does.
 

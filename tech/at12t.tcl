@@ -158,8 +158,6 @@ proc at12t::begin {name sites port_order} {
     variable site_width
     variable ports
     variable labelled
-    variable nsdm
-    variable psdm
     if {![regexp {^at12t_[a-z0-9_]+$} $name]} {
         error "at12t: cell name '$name' must start with at12t_ and use lower case, digits and _"
     }
@@ -174,10 +172,13 @@ proc at12t::begin {name sites port_order} {
     }
     set ports $port_order
     set labelled {}
-    set nsdm {}
-    set psdm {}
     cellname create ${name}_draw
     load ${name}_draw
+
+    # every cell has the rails, the wells and the default implants
+    rails
+    wells
+    implants
     return $width
 }
 
@@ -228,8 +229,8 @@ proc at12t::body_pins {vpb_x vpb_y vnb_x vnb_y} {
     port_label VNB pwell inout ground
 }
 
-# Implants are given as y ranges across the whole cell width; the default is
-# n+ below the implant edge and p+ above it
+# Implants are given as y ranges across the whole cell width; the default,
+# which begin sets, is n+ below the implant edge and p+ above it
 proc at12t::implants {{nsdm_ranges ""} {psdm_ranges ""}} {
     variable height
     variable implant_edge
@@ -279,6 +280,7 @@ proc at12t::pin {name x y {class input}} {
 # Place a gencell device with its gate centre at x y
 proc at12t::device {kind x y w l {nf 1}} {
     variable devices
+    variable cell
     if {![dict exists $devices $kind]} {
         error "at12t: unknown device kind '$kind', expected one of [dict keys $devices]"
     }
@@ -296,7 +298,6 @@ proc at12t::device {kind x y w l {nf 1}} {
     }
     set x [ongrid $x "device x"]
     set y [ongrid $y "device y"]
-    variable cell
     set devcell [magic::gencell_makecell sky130::$model w $w l $l nf $nf m 1 \
         guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
     load ${cell}_draw
@@ -355,13 +356,8 @@ proc at12t::boundary {} {
 # properties
 proc at12t::finish {{lefclass CORE}} {
     variable cell
-    variable nsdm
-    variable psdm
     variable ports
     variable labelled
-    if {$nsdm eq "" && $psdm eq ""} {
-        error "at12t: $cell has no implants; call at12t::implants"
-    }
     set missing {}
     foreach port $ports {
         if {$port ni $labelled} {lappend missing $port}

@@ -6,13 +6,22 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
+# Keep the test report apart from Magic's own messages
+file mkdir build
+tcltest::configure -outfile build/tcltest.out -errfile build/tcltest.out \
+    -verbose {pass body error} -singleproc 1
+proc say {line} {
+    puts [tcltest::outputChannel] $line
+    flush [tcltest::outputChannel]
+    puts $line
+}
+
 # Collect counts from every test file rather than stopping at the first
 set passed 0
 set failed 0
 set code [catch {
     foreach file [lsort [glob -directory $here *.test]] {
-        puts "test: [file tail $file]"
-        tcltest::configure -verbose {error} -singleproc 1
+        say "test: [file tail $file]"
         source $file
         incr passed $tcltest::numTests(Passed)
         incr failed $tcltest::numTests(Failed)
@@ -23,9 +32,9 @@ set code [catch {
     }
 } message]
 if {$code} {
-    puts stderr "test: $::errorInfo"
-    puts "$passed passed, [expr {$failed + 1}] failed"
+    say "test: $::errorInfo"
+    say "$passed passed, [expr {$failed + 1}] failed"
     exit 1
 }
-puts "$passed passed, $failed failed"
+say "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

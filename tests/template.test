@@ -12,7 +12,7 @@ proc scratch {sites} {
 tcltest::test pin-on-track {a pin centred on a track is drawn} -setup {scratch 3} -body {
     at12t::pin A 0.69 2.21
     set at12t::labelled
-} -result A
+} -result {VGND VPWR A}
 
 tcltest::test pin-off-track-x {a pin 5 nm off an x track is refused} -setup {scratch 3} -body {
     at12t::pin A 0.695 2.21
@@ -97,6 +97,19 @@ tcltest::test device-garbled {a garbled device width fails} -setup {scratch 3} -
 tcltest::test device-short {a length just under the minimum is refused before the generator clamps it} -setup {scratch 3} -body {
     at12t::device nfet 0.69 0.675 0.65 0.145
 } -returnCodes error -match glob -result "*nfet length 0.145 um is below the 0.15 um minimum*"
+
+tcltest::test device-narrow {a width just under the minimum is refused} -setup {scratch 3} -body {
+    at12t::device pfet 0.69 3.03 0.415 0.15
+} -returnCodes error -match glob -result "*pfet width 0.415 um is below the 0.42 um minimum*"
+
+tcltest::test implant-outside {an implant range past the top edge is refused} -setup {scratch 3} -body {
+    at12t::implants {{2.21 4.085}}
+} -returnCodes error -match glob -result "*implant range 2.21 4.085 must lie inside the row*"
+
+tcltest::test finish-unlabelled {a cell with a port left unlabelled is refused} -setup {scratch 3} -body {
+    at12t::pin A 0.69 2.21
+    at12t::finish
+} -returnCodes error -result "at12t: at12t_scratch_3 has no label for port Y, VPB, VNB"
 
 tcltest::test device-unknown {an unknown device kind is refused} -setup {scratch 3} -body {
     at12t::device nokit_nfet 0.69 0.675 0.65 0.15
