@@ -1,8 +1,9 @@
-SHELL := /bin/bash
 # at12t library build
 
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap

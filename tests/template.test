@@ -2,7 +2,7 @@
 
 source [file join [pwd] cells library.tcl]
 
-set magicrc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+set magicrc $env(PDK_ROOT)/$env(PDK)/libs.tech/magic/$env(PDK).magicrc
 
 # Start a scratch cell so that the drawing procedures have somewhere to paint
 proc scratch {sites} {
