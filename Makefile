@@ -13,13 +13,17 @@ CONFIG := signoff/at12t.toml
 
 all: cells
 
-# layouts and LEF, from the Tcl generators
+# layouts and LEF, from the Tcl generators, one Magic run for each cell
+# because Magic 8.3 has dropped a cell's second n+ mask hint after other
+# cells were drawn in the same run
 cells:
-	@mkdir -p build
+	@mkdir -p build/cells
 	@start=$$(date +%s); \
-	$(MAGIC) cells/build.tcl --gds build/gds --lef build/lef $(CELLS) > build/cells.log 2>&1; \
-	status=$$?; grep '^build' build/cells.log; \
-	if [ $$status -ne 0 ]; then tail -n 30 build/cells.log; echo "cells: failed (exit $$status)"; exit 1; fi; \
+	for cell in $(CELLS); do \
+	  $(MAGIC) cells/build.tcl --gds build/gds --lef build/lef $$cell > build/cells/$$cell.log 2>&1; \
+	  status=$$?; grep '^build' build/cells/$$cell.log | grep -v 'site at12t'; \
+	  if [ $$status -ne 0 ]; then tail -n 30 build/cells/$$cell.log; echo "cells: $$cell failed (exit $$status)"; exit 1; fi; \
+	done; \
 	echo "stage cells: $$(( $$(date +%s) - start )) s"
 
 # committed copies of the built views
@@ -59,6 +63,11 @@ nand4-word: cells
 	signoff extract $(CONFIG) at12t_nand4_1
 	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/nand4_word.spice > build/review/nand4_word.spice
 	OMP_NUM_THREADS=1 ngspice -b build/review/nand4_word.spice 2>&1 | grep '_ps ='
+
+# comparison page against the kit's cells, from the extracted netlists
+.PHONY: compare
+compare: cells
+	tclsh benches/kit_compare.tcl
 
 clean:
 	rm -rf build

@@ -15,12 +15,12 @@ proc at12t::draw_inv_1 {} {
     pin A 0.69 2.21
 
     # supplies
-    vbar li1 0.47 0 0.35
-    vbar li1 0.47 3.53 4.08
+    vbar li1 0.48 0 0.35
+    vbar li1 0.48 3.53 4.08
 
     # output
-    rect li1 0.825 0.33 1.235 1.02
-    rect li1 0.825 2.51 1.235 3.55
+    rect li1 0.815 0.33 1.235 1.02
+    rect li1 0.815 2.51 1.235 3.55
     vbar li1 1.15 0.33 3.55
     pin Y 1.15 1.53 output
 

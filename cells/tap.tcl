@@ -6,8 +6,9 @@ proc at12t::draw_tap {} {
     begin at12t_tap 1 {VPWR VGND VPB VNB}
 
     # p+ island round the p-well tap and n+ island round the n-well tap, each
-    # kept 0.38 um from the same implant of the logic cells beside it
-    implants {{2.59 3.89}} {{0.19 1.83}}
+    # kept 0.38 um from the same implant of the logic cells beside it, and
+    # strips across the rails that match the logic cells' n+ and p+ there
+    implants {{-0.19 0.19} {2.59 3.89}} {{0.19 1.83} {3.89 4.27}}
 
     # p-well tap to VGND
     rect psd 0.145 0.33 0.315 1.53

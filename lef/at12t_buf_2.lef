@@ -6,29 +6,31 @@ MACRO at12t_buf_2
   CLASS CORE ;
   FOREIGN at12t_buf_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE at12t ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.160500 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.125 0.855 2.295 ;
+        RECT 0.235 1.955 0.405 2.035 ;
+        RECT 0.145 1.785 0.405 1.955 ;
+        RECT 0.235 1.705 0.405 1.785 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.478500 ;
+    ANTENNADIFFAREA 0.445500 ;
     PORT
       LAYER li1 ;
-        RECT 1.265 2.310 1.435 3.550 ;
-        RECT 1.265 2.140 1.695 2.310 ;
-        RECT 1.525 1.390 1.695 2.140 ;
-        RECT 1.265 1.220 1.695 1.390 ;
-        RECT 1.265 0.330 1.435 1.220 ;
+        RECT 1.070 2.580 1.315 3.620 ;
+        RECT 1.145 1.955 1.315 2.580 ;
+        RECT 1.145 1.785 1.695 1.955 ;
+        RECT 1.145 1.020 1.315 1.785 ;
+        RECT 1.070 0.330 1.315 1.020 ;
     END
   END X
   PIN VPWR
@@ -36,11 +38,11 @@ MACRO at12t_buf_2
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.300 4.165 ;
-        RECT 0.825 2.510 0.995 3.995 ;
-        RECT 1.705 2.510 1.875 3.995 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+        RECT 0.595 2.930 0.765 3.995 ;
+        RECT 1.490 2.580 1.660 3.995 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.300 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   PIN VGND
@@ -48,11 +50,11 @@ MACRO at12t_buf_2
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.825 0.085 0.995 1.020 ;
-        RECT 1.705 0.085 1.875 1.020 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.595 0.085 0.765 0.790 ;
+        RECT 1.490 0.085 1.660 1.020 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VPB
@@ -60,7 +62,7 @@ MACRO at12t_buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.210 2.490 4.270 ;
+        RECT -0.190 2.210 2.030 4.270 ;
     END
   END VPB
   PIN VNB
@@ -68,18 +70,18 @@ MACRO at12t_buf_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.300 2.210 ;
+        RECT 0.000 0.000 1.840 2.210 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.145 2.510 0.555 3.550 ;
-        RECT 0.145 1.825 0.315 2.510 ;
-        RECT 1.045 1.825 1.215 1.905 ;
-        RECT 0.145 1.655 1.215 1.825 ;
-        RECT 0.145 1.020 0.315 1.655 ;
-        RECT 1.045 1.575 1.215 1.655 ;
-        RECT 0.145 0.330 0.555 1.020 ;
+        RECT 0.175 2.760 0.345 3.620 ;
+        RECT 0.175 2.590 0.895 2.760 ;
+        RECT 0.720 2.035 0.890 2.590 ;
+        RECT 0.720 1.705 0.975 2.035 ;
+        RECT 0.720 1.130 0.890 1.705 ;
+        RECT 0.175 0.960 0.895 1.130 ;
+        RECT 0.175 0.330 0.345 0.960 ;
   END
 END at12t_buf_2
 END LIBRARY

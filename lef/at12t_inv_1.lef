@@ -21,12 +21,12 @@ MACRO at12t_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.478500 ;
+    ANTENNADIFFAREA 0.429000 ;
     PORT
       LAYER li1 ;
-        RECT 0.825 2.510 1.235 3.550 ;
+        RECT 0.815 2.510 1.235 3.550 ;
         RECT 1.065 1.020 1.235 2.510 ;
-        RECT 0.825 0.330 1.235 1.020 ;
+        RECT 0.815 0.330 1.235 1.020 ;
     END
   END Y
   PIN VPWR
@@ -35,7 +35,7 @@ MACRO at12t_inv_1
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.385 2.510 0.555 3.995 ;
+        RECT 0.395 2.510 0.565 3.995 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.380 4.320 ;
     END
@@ -45,7 +45,7 @@ MACRO at12t_inv_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.385 0.085 0.555 1.020 ;
+        RECT 0.395 0.085 0.565 1.020 ;
         RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;

@@ -6,7 +6,7 @@ MACRO at12t_nand4_1
   CLASS CORE ;
   FOREIGN at12t_nand4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 2.300 BY 4.080 ;
   SYMMETRY X Y ;
   SITE at12t ;
   PIN A
@@ -15,8 +15,9 @@ MACRO at12t_nand4_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 1.925 1.395 2.155 1.615 ;
-        RECT 1.845 1.225 2.175 1.395 ;
+        RECT 1.645 1.955 1.815 2.035 ;
+        RECT 1.525 1.785 1.815 1.955 ;
+        RECT 1.645 1.705 1.815 1.785 ;
     END
   END A
   PIN B
@@ -25,7 +26,8 @@ MACRO at12t_nand4_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 1.405 1.785 1.735 1.955 ;
+        RECT 1.065 1.395 1.235 1.615 ;
+        RECT 1.065 1.225 1.475 1.395 ;
     END
   END B
   PIN C
@@ -34,8 +36,7 @@ MACRO at12t_nand4_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 1.045 1.395 1.235 1.615 ;
-        RECT 0.965 1.225 1.295 1.395 ;
+        RECT 0.605 1.785 1.055 1.955 ;
     END
   END C
   PIN D
@@ -44,20 +45,21 @@ MACRO at12t_nand4_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.785 0.855 1.955 ;
+        RECT 0.145 1.395 0.315 1.615 ;
+        RECT 0.145 1.225 0.635 1.395 ;
     END
   END D
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.768500 ;
+    ANTENNADIFFAREA 0.709000 ;
     PORT
       LAYER li1 ;
-        RECT 0.825 2.340 0.995 3.620 ;
-        RECT 1.705 2.340 1.875 3.620 ;
-        RECT 0.825 2.170 2.615 2.340 ;
-        RECT 2.445 1.020 2.615 2.170 ;
-        RECT 2.145 0.330 2.615 1.020 ;
+        RECT 0.595 2.410 0.765 3.620 ;
+        RECT 1.435 2.410 1.605 3.620 ;
+        RECT 0.595 2.240 2.155 2.410 ;
+        RECT 1.985 1.020 2.155 2.240 ;
+        RECT 1.855 0.330 2.155 1.020 ;
     END
   END Y
   PIN VPWR
@@ -65,12 +67,12 @@ MACRO at12t_nand4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.995 2.760 4.165 ;
-        RECT 0.385 2.580 0.555 3.995 ;
-        RECT 1.265 2.580 1.435 3.995 ;
-        RECT 2.145 2.580 2.315 3.995 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.175 2.580 0.345 3.995 ;
+        RECT 1.015 2.580 1.185 3.995 ;
+        RECT 1.855 2.580 2.025 3.995 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 2.300 4.320 ;
     END
   END VPWR
   PIN VGND
@@ -78,10 +80,10 @@ MACRO at12t_nand4_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.385 0.085 0.555 1.020 ;
-        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.175 0.085 0.345 1.020 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VPB
@@ -89,7 +91,7 @@ MACRO at12t_nand4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.210 2.950 4.270 ;
+        RECT -0.190 2.210 2.490 4.270 ;
     END
   END VPB
   PIN VNB
@@ -97,14 +99,14 @@ MACRO at12t_nand4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.210 ;
+        RECT 0.000 0.000 2.300 2.210 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.825 0.330 0.995 1.020 ;
-        RECT 1.265 0.330 1.435 1.020 ;
-        RECT 1.705 0.330 1.875 1.020 ;
+        RECT 0.595 0.330 0.765 1.020 ;
+        RECT 1.015 0.330 1.185 1.020 ;
+        RECT 1.435 0.330 1.605 1.020 ;
   END
 END at12t_nand4_1
 END LIBRARY

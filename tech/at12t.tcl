@@ -18,10 +18,18 @@ namespace eval at12t {
     variable track_dy 0.34
     variable pin_size 0.17
 
-    # one n-well edge and one implant edge for every cell
+    # one n-well edge and one implant edge for every cell; n+ runs past the
+    # VGND rail and p+ past the VPWR rail, so cells that meet across a rail,
+    # side by side or diagonally, overlap there instead of touching at a corner
     variable well_edge 2.21
     variable implant_edge 2.21
     variable well_overhang 0.19
+    variable implant_overhang 0.19
+
+    # diffusion contacts sit 0.05 um from a gate, the standard-cell value of
+    # licon.11, so that gates share a contact at a 0.42 um pitch
+    variable gate_pitch 0.42
+    variable contact_gap 0.05
 
     # a poly contact closer than this to a side edge would bring its npc
     # within 0.27 um of a neighbour's
@@ -67,9 +75,10 @@ proc at12t::ongrid {value what} {
     return [format %.3f [expr {$steps * $grid}]]
 }
 
+# Magic halves its internal unit when a finer grid is needed, so read the
+# present unit instead of assuming the 0.005 um grid
 proc at12t::to_internal {value} {
-    variable grid
-    return [expr {round($value / $grid)}]
+    return [expr {round([magic::u2i $value])}]
 }
 
 proc at12t::whole_sites {width} {
@@ -172,6 +181,10 @@ proc at12t::begin {name sites port_order} {
     }
     set ports $port_order
     set labelled {}
+
+    # Magic reads property coordinates in its present units, which the first
+    # gencell call changes, so fix them before anything is drawn
+    units internal
     cellname create ${name}_draw
     load ${name}_draw
 
@@ -230,18 +243,24 @@ proc at12t::body_pins {vpb_x vpb_y vnb_x vnb_y} {
 }
 
 # Implants are given as y ranges across the whole cell width; the default,
-# which begin sets, is n+ below the implant edge and p+ above it
+# which begin sets, is n+ from past the VGND rail to the implant edge and p+
+# from there to past the VPWR rail
 proc at12t::implants {{nsdm_ranges ""} {psdm_ranges ""}} {
     variable height
     variable implant_edge
+    variable implant_overhang
     variable nsdm
     variable psdm
-    if {$nsdm_ranges eq ""} {set nsdm_ranges [list [list 0 $implant_edge]]}
-    if {$psdm_ranges eq ""} {set psdm_ranges [list [list $implant_edge $height]]}
+    set bottom [format %.3f [expr {-$implant_overhang}]]
+    set top [format %.3f [expr {$height + $implant_overhang}]]
+    if {$nsdm_ranges eq ""} {set nsdm_ranges [list [list $bottom $implant_edge]]}
+    if {$psdm_ranges eq ""} {set psdm_ranges [list [list $implant_edge $top]]}
     foreach range [concat $nsdm_ranges $psdm_ranges] {
         lassign $range y1 y2
-        if {[number $y1 "implant edge"] < 0 || [number $y2 "implant edge"] > $height || $y1 >= $y2} {
-            error "at12t: implant range $range must lie inside the row"
+        set y1 [number $y1 "implant edge"]
+        set y2 [number $y2 "implant edge"]
+        if {$y1 < $bottom - 1e-9 || $y2 > $top + 1e-9 || $y1 >= $y2} {
+            error "at12t: implant range $range must lie between $bottom and $top um"
         }
     }
     set nsdm $nsdm_ranges
@@ -277,10 +296,14 @@ proc at12t::pin {name x y {class input}} {
 
 # Devices
 
-# Place a gencell device with its gate centre at x y
-proc at12t::device {kind x y w l {nf 1}} {
+# Place a gencell device with its gate centre at x y. Options: -fingers N,
+# and -drain open, which leaves out the drain (left) contact and draws the
+# diffusion only 0.25 um past the gate there, for a device whose drain is
+# contacted by a narrower neighbour
+proc at12t::device {kind x y w l args} {
     variable devices
     variable cell
+    variable contact_gap
     if {![dict exists $devices $kind]} {
         error "at12t: unknown device kind '$kind', expected one of [dict keys $devices]"
     }
@@ -293,18 +316,57 @@ proc at12t::device {kind x y w l {nf 1}} {
     if {$l < $lmin - 1e-9} {
         error "at12t: $kind length $l um is below the $lmin um minimum"
     }
+    if {[llength $args] % 2} {
+        error "at12t: device options come in pairs, got '$args'"
+    }
+    set nf 1
+    set drain contact
+    foreach {option value} $args {
+        switch -- $option {
+            -fingers {set nf $value}
+            -drain {set drain $value}
+            default {error "at12t: unknown device option '$option', expected -fingers or -drain"}
+        }
+    }
     if {![string is integer -strict $nf] || $nf < 1} {
         error "at12t: $kind finger count must be a positive whole number, got '$nf'"
     }
     set x [ongrid $x "device x"]
     set y [ongrid $y "device y"]
+
+    # contact 0.05 um from the gate, enclosed 0.04 um along the channel and
+    # 0.06 um across it, in diffusion of the device's full width
+    set contact [dict create gate_to_diffcont [expr {$contact_gap + 0.085}] \
+        diff_surround 0.04 diff_overlap_cont 0.02 \
+        diff_extension [expr {$contact_gap + 0.17 + 0.04}]]
+    switch -- $drain {
+        contact {}
+        open {dict set contact drain_proc at12t::open_drain; dict set contact diff_extension 0.25}
+        default {error "at12t: drain must be contact or open, got '$drain'"}
+    }
+
     set devcell [magic::gencell_makecell sky130::$model w $w l $l nf $nf m 1 \
-        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0 {*}$contact]
     load ${cell}_draw
     magic::box ${x}um ${y}um ${x}um ${y}um
     getcell $devcell child 0 0
     select clear
     return $devcell
+}
+
+# Drain of a device placed with -drain open: the generator calls this in
+# place of drawing the drain contact. It returns the extent that the contact
+# would have had, because the generator centres the device on its extents.
+proc at12t::open_drain {parameters} {
+    foreach key {l w gate_to_diffcont diff_surround diff_overlap_cont contact_size} {
+        set $key [dict get $parameters $key]
+    }
+    lassign [sky130::getbox] x y
+    set centre [expr {$x - $l / 2.0 - $gate_to_diffcont}]
+    set half_x [expr {$contact_size / 2.0 + $diff_surround}]
+    set half_y [expr {$w / 2.0 - $diff_overlap_cont}]
+    return [list [expr {$centre - $half_x}] [expr {$y - $half_y}] \
+        [expr {$centre + $half_x}] [expr {$y + $half_y}]]
 }
 
 # Draw a poly contact with its poly pad and li1 pad; ext gives the poly

@@ -102,14 +102,52 @@ tcltest::test device-narrow {a width just under the minimum is refused} -setup {
     at12t::device pfet 0.69 3.03 0.415 0.15
 } -returnCodes error -match glob -result "*pfet width 0.415 um is below the 0.42 um minimum*"
 
-tcltest::test implant-outside {an implant range past the top edge is refused} -setup {scratch 3} -body {
-    at12t::implants {{2.21 4.085}}
-} -returnCodes error -match glob -result "*implant range 2.21 4.085 must lie inside the row*"
+tcltest::test implant-default {n+ runs 0.19 um past VGND and p+ 0.19 um past VPWR} -setup {scratch 3} -body {
+    list $at12t::nsdm $at12t::psdm
+} -result {{{-0.190 2.21}} {{2.21 4.270}}}
+
+tcltest::test implant-at-limits {implant ranges reaching 0.19 um past both rails are kept} -setup {scratch 3} -body {
+    at12t::implants {{-0.19 2.21}} {{2.21 4.27}}
+    list $at12t::nsdm $at12t::psdm
+} -result {{{-0.19 2.21}} {{2.21 4.27}}}
+
+tcltest::test implant-past-top {an implant range 5 nm past its top limit is refused} -setup {scratch 3} -body {
+    at12t::implants {} {{2.21 4.275}}
+} -returnCodes error -match glob -result "*implant range 2.21 4.275 must lie between -0.190 and 4.270 um*"
+
+tcltest::test implant-past-bottom {an implant range 5 nm past its bottom limit is refused} -setup {scratch 3} -body {
+    at12t::implants {{-0.195 2.21}}
+} -returnCodes error -match glob -result "*implant range -0.195 2.21 must lie between*"
+
+tcltest::test implant-reversed {an implant range with its ends swapped is refused} -setup {scratch 3} -body {
+    at12t::implants {{2.21 -0.19}}
+} -returnCodes error -match glob -result "*implant range 2.21 -0.19 must lie between*"
+
+tcltest::test implant-garbled {a garbled implant edge fails} -setup {scratch 3} -body {
+    at12t::implants {{-0.19 2.2x}}
+} -returnCodes error -result "at12t: implant edge must be a number, got '2.2x'"
+
+tcltest::test implant-tap {the tap has n+ and p+ strips across the rails beside its islands} -body {
+    at12t::draw_tap
+    list $at12t::nsdm $at12t::psdm
+} -result {{{-0.19 0.19} {2.59 3.89}} {{0.19 1.83} {3.89 4.27}}}
 
 tcltest::test finish-unlabelled {a cell with a port left unlabelled is refused} -setup {scratch 3} -body {
     at12t::pin A 0.69 2.21
     at12t::finish
 } -returnCodes error -result "at12t: at12t_scratch_3 has no label for port Y, VPB, VNB"
+
+tcltest::test device-option-unknown {an unknown device option is refused} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.15 -source open
+} -returnCodes error -match glob -result "*unknown device option '-source'*"
+
+tcltest::test device-option-unpaired {a device option without its value is refused} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.15 -drain
+} -returnCodes error -match glob -result "*device options come in pairs*"
+
+tcltest::test device-drain-garbled {a drain that is neither contact nor open is refused} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.15 -drain shut
+} -returnCodes error -match glob -result "*drain must be contact or open, got 'shut'*"
 
 tcltest::test device-unknown {an unknown device kind is refused} -setup {scratch 3} -body {
     at12t::device nokit_nfet 0.69 0.675 0.65 0.15
