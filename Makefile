@@ -62,7 +62,7 @@ nand4-word: cells
 	@mkdir -p build/review
 	signoff extract $(CONFIG) at12t_nand4_1
 	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/nand4_word.spice > build/review/nand4_word.spice
-	OMP_NUM_THREADS=1 ngspice -b build/review/nand4_word.spice 2>&1 | grep '_ps ='
+	cd build/review && OMP_NUM_THREADS=1 ngspice -b nand4_word.spice 2>&1 | grep '_ps ='
 
 # comparison page against the kit's cells, from the extracted netlists
 .PHONY: compare

@@ -1,7 +1,7 @@
 * nand4_1 output fall: one input against the whole word
 
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/at12t_nand4_1.spice
+.include ../extracted/at12t_nand4_1.spice
 .option rshunt=1e12
 .temp 25
 

@@ -2,18 +2,23 @@ Design review
 =============
 
 The rows below come from the design review of the at12t architecture, held
-before design work started, and from a second set of cases raised later
-against the architecture and the specification. Each row gives a case that
-breaks the architecture as it stood, how severe it is, what was changed, and
-the test or run that covers it. Where that test does not exist
-yet, the row names the issue that builds it, and signoff/pending holds a
-``library:review:N`` row until it does.
+before design work started, from a second set of cases raised later against
+the architecture and the specification, from a review of the bundled stage
+(rows 16 to 20) and from a review of the change to the delay cell (rows 21
+to 24). Row 25 is a case found in use. Each row gives a case that breaks the
+architecture as it stood, how severe it is, what was changed, and the test or
+run that covers it. Where that test does not exist yet, the row names the
+issue that builds it, and signoff/pending holds a ``library:review:N`` row
+until it does.
 
 Issues are named by their titles: *Row template* (row template and the central
-row cells through signoff in CI), *Delay cell circuit* (sizing across corners,
-temperature and low time), *Delay generator* (``dlyr L`` and at12t_dlyr_m
-through signoff), *Characterisation* (Liberty and Verilog for the central
-cells) and *Bundled stage* (the routed block and its margin, not yet filed).
+row cells through signoff in CI), *Template repair* (implants past the rails,
+the kit's widths and a sized buf_2 input stage), *Delay cell circuit* (sizing
+across corners, temperature and low time), *Delay generator* (``dlyr L`` and
+at12t_dlyr_m through signoff), *Characterisation* (Liberty and Verilog for the
+central cells), *Routed block* (the central cells and fill in an OpenROAD
+block) and *Stage bench* (margin of the routed stage and the dont_touch
+fault).
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +48,11 @@ cells) and *Bundled stage* (the routed block and its margin, not yet filed).
        and removes buffers, so the routed block would lose row cells.
      - high
      - Every instance of the stage is set dont_touch, the delay instances
-       on a line of their own. The master list is checked after the flow
+       on a line of their own. signoff's routed check fails when the block
+       lacks a row cell, so the project keeps no master check of its own
        (see row 15).
-     - Not built yet: the routed check and the dont_touch fault come with
-       *Bundled stage*.
+     - Not built yet: the routed check comes with *Routed block*, the
+       dont_touch fault with *Stage bench*.
    * - 3
      - With Mn6's gate floating, S3 is never pulled down and Y stays low, so
        the low-level row passes and the rise measure finds no edge, which
@@ -70,10 +76,10 @@ cells) and *Bundled stage* (the routed block and its margin, not yet filed).
      - One data word does not give the least margin: a 22-stage nand4 chain
        takes 1.51 ns through A and 1.92 ns through D at tt.
      - high
-     - The stage bench launches, for every data output and both edges, the
-       transition through its slowest sensitised input, and reports the
-       least margin.
-     - Not built yet: the stage bench comes with *Bundled stage*.
+     - The stage bench launches, for every data output and both edges, a
+       change through every sensitisable input of its cone (row 18) and
+       whole-word changes (row 14), and reports the least margin.
+     - Not built yet: the stage bench comes with *Stage bench*.
    * - 6
      - The resistance of Mn2 rose 35% from 25 to 125 C while a nand4 chain
        slowed 4.5% and the threshold-set part of the delay fell 28%. Their
@@ -107,9 +113,12 @@ cells) and *Bundled stage* (the routed block and its margin, not yet filed).
        p-well height, and with three equal segments the drawn total moves in
        steps of 0.015 um, so the spread shift cannot be exactly 0.020 um.
      - medium
-     - At most two segments. The template puts the n-well edge at 2.21 um,
-       which leaves 0.3 to 1.87 um for n diffusion. The spread study reads
-       the drawn length back from the extracted netlist.
+     - Mn2 is drawn as a string of segments of 1 to 2 um (a single long
+       device is not a fair model, see the Long devices part of the
+       measured facts) in at most two rows. The template puts the n-well
+       edge at 2.21 um, which leaves 0.3 to 1.87 um for n diffusion. The
+       spread study shifts every gate of Mn2 by 0.020 um (row 22) and reads
+       the drawn lengths back from the extracted netlist.
      - Not built yet: the segment tests come with *Delay generator*, the
        drawn lengths with the spread study.
    * - 10
@@ -122,13 +131,13 @@ cells) and *Bundled stage* (the routed block and its margin, not yet filed).
      - Not built yet: the margin hand check comes with *Bundled stage*.
    * - 11
      - The kit's dlygate4sd3_1 gives about 0.59 ns, so no chain of them has
-       dlyr_m's 2 ns delay. Two in series give 0.83 ns, below the 0.9 ns
-       span of the calibration table, yet the locked rows power_equal_dlyr
-       and power_dlygate_chain name two gates.
+       dlyr_m's 2 ns delay, and two in series give 0.83 ns, below the 0.9 ns
+       span of the calibration table.
      - low
-     - A delay cell is generated for the measured delay of the kit chain
-       and the two are compared. Whether two gates can be matched inside the
-       table is still open.
+     - A delay cell is generated for the measured delay of three
+       dlygate4sd3_1 in series (1.21 ns at tt in a planning run, inside the
+       table) and the two are compared. The locked rows power_equal_dlyr and
+       power_dlygate_chain now name three gates.
      - Not built yet: the power study.
    * - 12
      - The stage margin is measured only after a 20 ns low phase. A stage
@@ -142,37 +151,139 @@ cells) and *Bundled stage* (the routed block and its margin, not yet filed).
        yet, so this was not simulated.
      - Not built yet: the stage bench comes with *Bundled stage*.
    * - 13
-     - The locked recovery rows have max = 5 and no min. A short low phase
-       makes the delay shorter (-6.4% in the first candidate), so a signed
-       figure passes any shortening, a reset device that does nothing
-       included.
+     - The locked recovery rows had max = 5 and no min. A short low phase
+       makes the delay shorter (-6.4% in the first candidate), so a row
+       bounded on one side passed any shortening, a reset device that does
+       nothing included.
      - high
-     - The dlyr bench prints recovery_pct as the size of the change,
-       \|t(1 ns) - t(20 ns)\| / t(20 ns) x 100, so the locked max bounds
-       both signs. Its tests include one case that is shorter and one that
-       is longer. The locked limits are not changed.
+     - The locked rows now bound the signed change on both sides (min -5,
+       max 5). The dlyr bench prints the signed change
+       (t(1 ns) - t(20 ns)) / t(20 ns) x 100, and its tests include one
+       case that is shorter and one that is longer.
      - Not built yet: the dlyr bench and its tests come with *Delay
        generator*.
    * - 14
      - Single-input launches miss the slower fall when a whole word changes
        at once. ``make nand4-word`` on the extracted at12t_nand4_1 at tt and
        25 C, 0.1 ns ramp, loaded by one nand4_1 input, gave a Y fall of
-       74.8 ps through A alone, 98.1 ps through D alone and 108.3 ps with all
-       four inputs rising together from all low. The case holds.
+       74.4 ps through A alone, 97.2 ps through D alone and 108.0 ps with all
+       four inputs rising together from all low, on the 5-site cell of
+       *Template repair* (74.8, 98.1 and 108.3 ps on the 6-site cell before
+       it). The case holds.
      - high
-     - For the nand4 gates on the worst path, the stage bench adds launches
-       in which all inputs rise together from all low, and takes them into
-       the least margin.
-     - Not built yet: the stage bench comes with *Bundled stage*.
+     - The stage bench adds launches in which the whole input word changes
+       from all low to all high and back, and takes them into the least
+       margin.
+     - Not built yet: the stage bench comes with *Stage bench*.
    * - 15
      - With the delay instances' dont_touch removed, the resizer removes the
-       delay cells and the flow's last step stops on the missing masters.
-       No GDS is written, the stage bench has nothing to simulate, and a
+       delay cells and the flow's last step stopped on the missing masters.
+       No GDS was written, the stage bench had nothing to simulate, and a
        build failure is no catch.
      - high
      - The block flow writes its outputs whatever masters remain. The
-       master list is a separate check that runs after them and fails the
-       project's own test, so the stage bench still runs and the margin row
-       shows the lost delay.
+       project's own master check is dropped, because signoff's routed check
+       already fails on a missing row cell, so a lost delay cell shows both
+       there and as a changed stage margin.
      - Not built yet: the block flow and the dont_touch fault come with
-       *Bundled stage*.
+       *Routed block* and *Stage bench*.
+   * - 16
+     - With every other instance dont_touch, the resizer kept a delay cell
+       between buf_2 and buf_8 even with its path failing a 0.3 ns clock, so
+       the dont_touch fault could not move the margin. Between two ports it
+       was removed, and Magic then wrote the block with one port fewer.
+     - high
+     - The request runs from the req_in port through the delay cells to the
+       req_out port with no other cell beside them. The blanket dont_touch
+       leaves the delays out, the SDC constrains that path below the delay,
+       extraction uses ``ext2spice short resistor``, and the stage bench
+       connects ports by name and fails on a missing one.
+     - Not built yet: *Routed block* and *Stage bench*.
+   * - 17
+     - Each path may lie 15% off in the hand check, so a wrong sign, a 10%
+       point taken from the wrong rail or a doubled margin all pass it.
+     - high
+     - The margin code is tested on PWL waveforms with known crossings,
+       both data edges, at 1.8 and 1.6 V, exact to 1 ps.
+     - Not built yet: the stage bench's own tests come with *Stage bench*.
+   * - 18
+     - One STA path per output can miss the worst launch, because an
+       extraction can reorder paths that OpenSTA puts within a few percent
+       of each other (1.90 and 1.84 ns coming out 1.85 and 1.93 ns).
+     - high
+     - The bench launches through every sensitisable input of each output's
+       cone.
+     - Not built yet: *Stage bench*.
+   * - 19
+     - A whole-word launch on a deeper gate cannot be built, because a nand4
+       fed through buf_2 from another nand4 never starts all low.
+     - medium
+     - A launch is a change of the whole input word at the ports, and
+       deeper gates see what that gives them.
+     - Not built yet: *Stage bench*.
+   * - 20
+     - The platform's power grid script stopped with PDN-0185 on a 7-row
+       core, 28.56 um high, before any DEF was written.
+     - low
+     - The core has at least nine rows and is about 29 um wide or more.
+     - Not built yet: the block flow in CI comes with *Routed block*.
+   * - 21
+     - A change of segment count steps the delay by more than a pick may
+       miss: one to two segments at L = 2 um moved the delay by +5.7%, and a
+       1.14 ns target interpolated across that step came out -5.1%.
+     - high
+     - One segment count over a family's range, or table rows on both sides
+       of every change of count, interpolation within one count only, and a
+       target inside a step refused. The spread hand check uses the slope
+       within one count.
+     - Not built yet: a table test with a target inside a step, with the
+       calibration work, and the dlyr_X_delay rows.
+   * - 22
+     - Shifting one segment understates a length spread. A lithographic
+       shift moves every gate: dlyr_l at 7 um in 7 segments moved 30.6 ps
+       for one segment and 214 ps (5.1%) for all.
+     - medium
+     - Every gate of Mn2 shifts by 0.020 um, so N segments move the total
+       by N x 0.020 um. The locked spread rows say so.
+     - Not built yet: the spread study.
+   * - 23
+     - Resets placed by the fold miss long single-row strings (-8.5% after
+       1 ns low at 5.5 um, ss), and a settled start came +5.6% against 20 ns
+       low at 7 um, ss, which uses up the 5% that the arcs check allows,
+       because its trials start from the operating point.
+     - medium
+     - A reset sits on every joint of Mn2, and the settled start must lie
+       within 1% of the delay after 20 ns low.
+     - Not built yet: the recovery rows, a settled-start figure in the
+       sizing bench (*Delay cell circuit*) and the arcs check.
+   * - 24
+     - The gencell generator cannot draw an uncontacted strip: an
+       nfet_01v8 gencell with diffcov 0 still has contacts and li1 on both
+       sides.
+     - low
+     - Mn2's segments are abutted gencells on shared, contacted diffusion,
+       and the width limit and node capacitance follow from that.
+     - Not built yet: the delay generator's layout and its extracted
+       netlist (*Delay generator*).
+   * - 25
+     - Implants stopped exactly on the rail edge. In a placed and routed
+       trial block, an MX nand4_1 ending at x = 59.80 um below a VGND rail
+       and an R0 buf_2 starting there above it, with taps in the other two
+       quadrants, touched at a single corner, and the kit's KLayout deck
+       reported nsdm.1 and nsdm.2 there and psdm.1 and psdm.2 at VPWR rails.
+       signoff's abutment check passed, because it places no cell
+       diagonally.
+     - high
+     - Every logic cell draws n+ 0.19 um past its VGND rail and p+ 0.19 um
+       past its VPWR rail, and the tap carries an n+ strip across VGND and a
+       p+ strip across VPWR, so cells that meet across a rail overlap there.
+       The tests in tests/implants.test read the implants back from the
+       written GDS. An array of every ordered pair of inv_1, buf_2, nand4_1
+       and tap placed diagonally across both rails, with taps, inv_1 or
+       nand4_1 and buf_2 in the other two quadrants (96 junctions), was
+       checked with the kit's KLayout deck outside the repository: 88
+       implant errors (22 each of nsdm.1, nsdm.2, psdm.1 and psdm.2) with
+       the cells of commit 7391e90, none with those of *Template repair*.
+       That array is not committed and CI does not run it.
+     - In CI from *Routed block* on, whose DRC places cells diagonally.
+       Until then signoff/pending holds ``library:review:25``.

@@ -9,9 +9,13 @@ The library now holds the row template and four central row cells. The delay cel
 | Cell | Function | Sites | Size (um) | Devices (W in um, L = 0.15 um) |
 |---|---|---|---|---|
 | at12t_inv_1 | Y = !A | 3 | 1.38 x 4.08 | n 0.65, p 1.00 |
-| at12t_buf_2 | X = A | 5 | 2.30 x 4.08 | input n 0.65, p 1.00; output 2 x n 0.65, 2 x p 1.00 |
-| at12t_nand4_1 | Y = !(A & B & C & D) | 6 | 2.76 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
+| at12t_buf_2 | X = A | 4 | 1.84 x 4.08 | input n 0.42, p 0.65; output 2 x n 0.65, 2 x p 1.00 |
+| at12t_nand4_1 | Y = !(A & B & C & D) | 5 | 2.30 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
 | at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
+
+Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8, where the PDK's cells use pfet_01v8_hvt. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells.
+
+buf_2's input stage has about a third of the output stage's gate width (1.07 um against 3.30 um), so it drives its own load at a fanout of about 3. Its source is shared with the first output finger, and that finger's wider diffusion steps back 0.075 um from the input gate.
 
 In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells.
 
@@ -29,12 +33,14 @@ The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and
 | Power rails | met1, 0.48 um wide, centred on the top (VPWR) and bottom (VGND) edges, with li1 0.17 um wide under them and an mcon on every li1 track |
 | Signal pins | li1, centred on li1 tracks at x = 0.23 + 0.46 k and y = 0.17 + 0.34 j |
 | N-well | from y = 2.21 um to 0.19 um past the top edge, and 0.19 um past each side |
-| Implants | n+ from the bottom edge to y = 2.21 um and p+ from there to the top edge, across the whole cell; the tap has a p+ island from 0.19 to 1.83 um and an n+ island from 2.59 to 3.89 um |
+| Implants | n+ from 0.19 um below the bottom edge to y = 2.21 um and p+ from there to 0.19 um past the top edge, across the whole cell |
+| Tap implants | a p+ island from 0.19 to 1.83 um and an n+ island from 2.59 to 3.89 um round the well ties, an n+ strip from -0.19 to 0.19 um across VGND and a p+ strip from 3.89 to 4.27 um across VPWR |
+| Diffusion contacts | 0.05 um from the gate (the standard-cell value of licon.11, which applies under areaid.standardc), so gates that share a contact sit at a 0.42 um pitch |
 | Body pins | VPB on the n-well, VNB on the p-well |
 | Boundary | areaid.standardc (81/4) over the whole cell |
 | Poly contacts | centred at least 0.32 um from a side edge, so that npc stays 0.27 um from a neighbour's |
 
-The n-well edge leaves n diffusion room from about 0.3 to 1.87 um, which holds two stacked segments of a long Mn2 in the delay cell. The implant edges are the same in every logic cell, so cells abut and flip without implant spacing errors. The tap's islands stop 0.38 um short of the logic cells' implant of the same kind.
+The n-well edge leaves n diffusion room from about 0.3 to 1.87 um, which holds two stacked segments of a long Mn2 in the delay cell. The implant edges are the same in every logic cell, so cells abut and flip without implant spacing errors. Because n+ runs past VGND and p+ past VPWR in every cell, the tap included, two cells that meet across a rail overlap there, also when they meet only diagonally. The tap's islands stop 0.38 um short of the logic cells' implant of the same kind. Diffusion ends 0.135 um inside a cell's side edge, half the 0.27 um diffusion spacing.
 
 ## Building and testing
 
@@ -42,11 +48,14 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/` |
+| `make` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
 | `make views` | builds, then copies the LEF files into `lef/`, which are committed |
 | `make test` | runs the Tcl tests, builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
+| `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
 
 `make test` fails when a Tcl test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR. The Tcl tests end with a line "N passed, N failed".
+
+Each cell is drawn in a Magic run of its own. Magic 8.3 has dropped the second n+ mask hint of the tap when the other cells were drawn before it in the same run, so the build never shares a run between cells.
 
 Nothing that the build writes goes over a committed file. After a change to a generator, run `make views` and commit `lef/`. The check rebuilt holds every committed LEF equal to the one just built, so a stale one fails CI.
 
