@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells views test tcltest signoff nand4-word clean
+.PHONY: all cells views test tcltest signoff nand4-word compare clean
 
 all: cells
 
@@ -65,7 +65,6 @@ nand4-word: cells
 	cd build/review && OMP_NUM_THREADS=1 ngspice -b nand4_word.spice 2>&1 | grep '_ps ='
 
 # comparison page against the kit's cells, from the extracted netlists
-.PHONY: compare
 compare: cells
 	tclsh benches/kit_compare.tcl
 

@@ -28,7 +28,6 @@ namespace eval at12t {
 
     # diffusion contacts sit 0.05 um from a gate, the standard-cell value of
     # licon.11, so that gates share a contact at a 0.42 um pitch
-    variable gate_pitch 0.42
     variable contact_gap 0.05
 
     # a poly contact closer than this to a side edge would bring its npc
