@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells views test tcltest signoff nand4-word compare clean
+.PHONY: all cells views test tcltest sizing signoff nand4-word compare clean
 
 all: cells
 
@@ -31,7 +31,7 @@ views: cells
 	@mkdir -p lef
 	cp build/lef/*.lef lef/
 
-test: tcltest signoff
+test: tcltest sizing signoff
 
 tcltest:
 	@mkdir -p build
@@ -42,6 +42,15 @@ tcltest:
 	echo "stage tcltest: $$(( $$(date +%s) - start )) s"; \
 	if ! tail -n 1 build/tcltest.out | grep -qE '^[0-9]+ passed, 0 failed$$'; then \
 	  echo "tcltest: no clean summary line; see build/tcltest.log"; exit 1; fi; \
+	exit $$status
+
+# delay cell sizing at schematic level: sweeps, nand4_1 chains and the
+# matched cells at every corner; a missed figure must be in signoff/pending
+sizing:
+	@start=$$(date +%s); \
+	tclsh benches/dlyr_sizing.tcl; \
+	status=$$?; \
+	echo "stage sizing: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 # signoff's exit code and last line both count; a run without a verdict fails
