@@ -26,11 +26,11 @@ namespace eval dlyr_sizing {
     variable chain_step 5e-12
 
     # Mn2 lengths of the sweep (um); the longest is the longest drawable
-    variable lengths {0.15 0.9 1.5 2.5 3.5 4.5 5.5 7 8.5 10 12}
+    variable lengths {0.15 0.6 1 1.5 2.5 3.5 4.5 5.5 7 8.5 10}
 
     variable corners {
         tt {section tt vdd 1.8 temps {25 125}}
-        ss {section ss vdd 1.6 temps {100}}
+        ss {section ss vdd 1.6 temps {100 -40}}
         ff {section ff vdd 1.95 temps {-40}}
     }
     variable track_temps {-40 0 25 50 75 100 125}
@@ -736,7 +736,8 @@ proc dlyr_sizing::main {arguments} {
                     ? $other : [continue]}}] 0]
                 set cell_ratio [expr {[dict get $row rise_20] / [dict get $base rise_20]}]
                 set chain_ratio [expr {[dict get $row chain] / [dict get $base chain]}]
-                lappend ratios [dict create corner [dict get $row corner] cell $cell_ratio chain $chain_ratio \
+                lappend ratios [dict create corner [dict get $row corner] temp [dict get $row temp] \
+                    cell $cell_ratio chain $chain_ratio \
                     error [expr {100 * ($cell_ratio / $chain_ratio - 1)}]]
             }
         }
@@ -775,12 +776,12 @@ proc dlyr_sizing::main {arguments} {
     set lines {}
     foreach count $stages {
         foreach ratio [dict get $figures ratios_$count] {
-            lappend lines [list $count [dict get $ratio corner] [format %.3f [dict get $ratio cell]] \
+            lappend lines [list $count [dict get $ratio corner] [dict get $ratio temp] [format %.3f [dict get $ratio cell]] \
                 [format %.3f [dict get $ratio chain]] [pct [dict get $ratio error]]]
         }
     }
     lappend report "Corner ratios against $ref_corner, $ref_temp C" "" \
-        [table {stages corner cell chain error%} $lines] ""
+        [table {stages corner temp cell chain error%} $lines] ""
 
     if {[dict get $options --study]} {
         set verdicts {}

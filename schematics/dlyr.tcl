@@ -12,7 +12,7 @@ namespace eval at12t::dlyr {
         Mn4 {model nfet_01v8     w 0.42 l 0.15 d S2  g S1  s VGND b VNB}
         Mp4 {model pfet_01v8     w 1.00 l 0.15 d P45 g P45 s VPWR b VPB}
         Mp5 {model pfet_01v8     w 1.00 l 0.15 d S3  g S2  s P45  b VPB}
-        Mn5 {model nfet_01v8     w 1.50 l 0.15 d S3  g S2  s N56  b VNB}
+        Mn5 {model nfet_01v8_lvt w 1.50 l 0.15 d S3  g S2  s N56  b VNB}
         Mn6 {model nfet_01v8     w 1.50 l 0.15 d N56 g A   s VGND b VNB}
         Mp6 {model pfet_01v8     w 1.50 l 0.15 d S3  g A   s VPWR b VPB}
         Mpo {model pfet_01v8     w 1.00 l 0.15 d Y   g S3  s VPWR b VPB}
@@ -26,9 +26,9 @@ namespace eval at12t::dlyr {
     # Segment rule. Mn2 keeps one segment count from segment_count x
     # segment_min up to the longest length, so the delay has no step over
     # the calibrated range. Shorter cells draw as many minimum segments as fit.
-    variable segment_count 6
+    variable segment_count 4
     variable segment_min 0.15
-    variable segment_max 2.0
+    variable segment_max 2.5
     variable grid 0.005
 
     # Junction stand-in for the schematic benches: contacted diffusion
