@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Delay cell sizing bench
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval dlyr_sizing {
     variable script [file normalize [info script]]
     variable root [file dirname [file dirname $script]]
@@ -54,7 +56,6 @@ namespace eval dlyr_sizing {
     }
 
     variable ngspice ngspice
-    variable failures {singular matrix|source stepping failed|solution failed|aborted|timestep too small|iteration limit|no convergence|^error}
     variable started [::tcl::clock::milliseconds]
 }
 
@@ -70,11 +71,7 @@ proc dlyr_sizing::si {value} {
 }
 
 proc dlyr_sizing::number {text what} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text]} {
-        error "sizing: $what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
+    return [spice::number sizing $text $what]
 }
 
 # Stimulus
@@ -153,6 +150,18 @@ proc dlyr_sizing::cell_deck {corner cells {override {}}} {
                 lappend lines "echo \"dly d_$key \$&d_$key\"" "echo \"dly v_$key \$&v_$key\""
                 lappend keys d_$key v_$key
             }
+
+            # Highest voltage on Mn2's string, reported only
+            set count [llength [at12t::dlyr::segments [lindex $cell 1]]]
+            set nodes [list n3 n2]
+            for {set joint 1} {$joint < $count} {incr joint} {
+                lappend nodes j$joint
+            }
+            foreach node $nodes {
+                set key p_t${temp}_${label}_$node
+                lappend lines "meas tran $key max v(x$label.$node)" "echo \"dly $key \$&$key\""
+                lappend keys $key
+            }
         }
     }
     lappend lines "echo \"dly end 1\"" ".endc" ".end"
@@ -199,108 +208,21 @@ proc dlyr_sizing::chain_deck {corner nand4} {
 
 # Run ngspice
 
-proc dlyr_sizing::finish {name channel} {
-    variable running
-    variable outputs
-    append outputs($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set outputs($name,status) "exit [lindex $code 2]"
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set outputs($name,status) "killed by [lindex $code 2]"
-        } else {
-            set outputs($name,status) $message
-        }
-    } else {
-        set outputs($name,status) 0
-    }
-    incr running -1
-}
-
-# Run each {name deck} with at most jobs ngspice at once, each with one
-# thread in the deck's folder, and return name -> output. Every run must
-# exit 0 and name no failure on standard error.
+# Run each {name deck} with at most jobs ngspice at once, the log and the
+# standard error beside the deck, and return name -> output
 proc dlyr_sizing::run_decks {runs jobs} {
     variable ngspice
-    variable failures
-    variable running
-    variable outputs
-    if {[auto_execok $ngspice] eq ""} {
-        error "sizing: $ngspice is not on the PATH"
-    }
-    array unset outputs
-    set running 0
-    set queue $runs
-    while {[llength $queue] || $running > 0} {
-        if {[llength $queue] && $running < $jobs} {
-            set queue [lassign $queue name deck]
-            set outputs($name) ""
-            set folder [file dirname [file normalize $deck]]
-            set channel [open |[list env -C $folder OMP_NUM_THREADS=1 $ngspice -b [file tail $deck] \
-                2> [file rootname [file normalize $deck]].err] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list [namespace current]::finish $name $channel]
-            incr running
-            continue
-        }
-        vwait [namespace current]::running
-    }
-    set result {}
+    set spice::ngspice $ngspice
+    set triples {}
     foreach {name deck} $runs {
-        set log [file rootname $deck].log
-        set channel [open $log w]
-        puts -nonewline $channel $outputs($name)
-        close $channel
-        if {$outputs($name,status) ne "0"} {
-            error "sizing: run $name: ngspice stopped with $outputs($name,status), see $log"
-        }
-        set errors [file rootname $deck].err
-        set channel [open $errors r]
-        set messages [read $channel]
-        close $channel
-        foreach line [split $messages \n] {
-            if {[regexp -nocase -- $failures [string trim $line]]} {
-                error "sizing: run $name: ngspice reports '[string trim $line]', see $errors"
-            }
-        }
-        dict set result $name $outputs($name)
+        lappend triples $name $deck [file rootname $deck].log
     }
-    return $result
+    return [spice::run_decks sizing $triples $jobs]
 }
 
-# Return key -> value from the "dly KEY VALUE" lines of one run; every key
-# must be printed once and be a number
+# Return key -> value from the "dly KEY VALUE" lines of one run
 proc dlyr_sizing::parse {run output keys} {
-    set values {}
-    foreach line [split $output \n] {
-        set line [string trimright $line \r]
-        if {![string match "dly *" $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "sizing: run $run: garbled result line '$line'"
-        }
-        lassign $words - key value
-        if {[dict exists $values $key]} {
-            error "sizing: run $run: result $key is printed twice"
-        }
-        if {$key ni $keys} {
-            error "sizing: run $run: unexpected result $key"
-        }
-        dict set values $key [number $value "run $run: result $key"]
-    }
-    set missing [lmap key $keys {expr {[dict exists $values $key] ? [continue] : $key}}]
-    if {[llength $missing]} {
-        error "sizing: run $run: ngspice printed no value for [join [lrange $missing 0 5] {, }]\
-            [expr {[llength $missing] > 6 ? "and [expr {[llength $missing] - 6}] more" : ""}]"
-    }
-    return $values
+    return [spice::parse sizing dly $output $keys "run $run"]
 }
 
 # Figures
@@ -346,7 +268,22 @@ proc dlyr_sizing::cell_figures {values edges temp label vdd} {
         high_level [lindex [lsort -real $highs] end] low_level [lindex [lsort -real $lows] end] \
         settled [expr {100 * ($settled / $long - 1)}] \
         recovery [expr {100 * ($short / $long - 1)}] \
-        recovery_03 [expr {100 * ($shortest / $long - 1)}]]
+        recovery_03 [expr {100 * ($shortest / $long - 1)}] \
+        joint_peak [peak $values p_t${temp}_${label}_]]
+}
+
+# Return the highest of the values whose keys start with prefix
+proc dlyr_sizing::peak {values prefix} {
+    set found {}
+    dict for {key value} $values {
+        if {[string equal -length [string length $prefix] $key $prefix]} {
+            lappend found $value
+        }
+    }
+    if {![llength $found]} {
+        error "sizing: no values named $prefix*"
+    }
+    return [lindex [lsort -real $found] end]
 }
 
 # Return the row of least and of greatest value of key, as {least greatest}.
@@ -749,7 +686,8 @@ proc dlyr_sizing::main {arguments} {
     set report {}
     lappend report "Delay cell sizing at schematic level, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" ""
     lappend report "Sweep: rising delay (ns) from a settled start, after 20, 1 and 0.3 ns low;\
-        falling delay (ns); levels (mV from the rail); changes (%) against 20 ns low" ""
+        falling delay (ns); levels (mV from the rail); changes (%) against 20 ns low;\
+        highest voltage on Mn2's string (V)" ""
     set lines {}
     foreach row $rows {
         lappend lines [list [dict get $row corner] [dict get $row temp] [dict get $row length] \
@@ -757,9 +695,10 @@ proc dlyr_sizing::main {arguments} {
             [ns [dict get $row rise_1]] [ns [dict get $row rise_03]] [ns [dict get $row fall]] \
             [format %.3f [dict get $row fall_ratio]] [format %.1f [expr {1000 * [dict get $row high_level]}]] \
             [format %.1f [expr {1000 * [dict get $row low_level]}]] [format %+.2f [dict get $row settled]] \
-            [format %+.2f [dict get $row recovery]] [format %+.2f [dict get $row recovery_03]]]
+            [format %+.2f [dict get $row recovery]] [format %+.2f [dict get $row recovery_03]] \
+            [format %.2f [dict get $row joint_peak]]]
     }
-    lappend report [table {corner temp L segments settled 20ns 1ns 0.3ns fall fall/rise high low settled% 1ns% 0.3ns%} $lines] ""
+    lappend report [table {corner temp L segments settled 20ns 1ns 0.3ns fall fall/rise high low settled% 1ns% 0.3ns% peak} $lines] ""
     set lines {}
     dict for {condition delays} $chain {
         lappend lines [list {*}$condition {*}[lmap count $stages {ns [dict get $delays $count]}]]

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Kit comparison bench
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval kit_compare {
     variable script [file normalize [info script]]
     variable root [file dirname [file dirname $script]]
@@ -35,11 +37,6 @@ namespace eval kit_compare {
 
     variable ngspice ngspice
 
-    # ngspice goes on after an operating point that did not converge and
-    # prints its last iterate, with only a warning on standard error, so
-    # these messages there fail the run
-    variable failures {singular matrix|source stepping failed|solution failed|aborted|timestep too small|iteration limit|no convergence|^error}
-
     # Magic's interpreter lacks the clock ensemble, so its command is called directly
     variable started [::tcl::clock::milliseconds]
 
@@ -66,11 +63,7 @@ proc kit_compare::say {message} {
 }
 
 proc kit_compare::number {text what} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text]} {
-        error "kit_compare: $what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
+    return [spice::number kit_compare $text $what]
 }
 
 # Read netlists and views
@@ -373,109 +366,15 @@ proc kit_compare::deck {corner cells} {
 
 # Run ngspice
 
-proc kit_compare::collect {name channel} {
-    variable pending
-    variable outputs
-    append outputs($name) [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                set outputs($name,status) "exit [lindex $code 2]"
-            } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-                set outputs($name,status) "killed by [lindex $code 2]"
-            } else {
-                set outputs($name,status) $message
-            }
-        } else {
-            set outputs($name,status) 0
-        }
-        incr pending -1
-    }
-}
-
-# Run each {name deck log} at once, one ngspice with one thread each in the
-# deck's folder, and return name -> output. Every run must exit 0 and name
-# no failure on standard error. ngspice writes model checks (bsim4v5.out) to
-# its working folder, hence the folder. Standard error goes to its own file
-# because ngspice's notes there can land inside a result line.
+# Run each {name deck log} at once and return name -> output
 proc kit_compare::run_decks {jobs} {
     variable ngspice
-    variable failures
-    variable pending
-    variable outputs
-    if {[auto_execok $ngspice] eq ""} {
-        error "kit_compare: $ngspice is not on the PATH"
-    }
-    array unset outputs
-    set pending 0
-    foreach {name deck log} $jobs {
-        set outputs($name) ""
-        set folder [file dirname [file normalize $deck]]
-        set channel [open |[list env -C $folder OMP_NUM_THREADS=1 $ngspice -b [file tail $deck] \
-            2> [file normalize [file rootname $log].err]] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list [namespace current]::collect $name $channel]
-        incr pending
-    }
-    while {$pending > 0} {
-        vwait [namespace current]::pending
-    }
-    set result {}
-    foreach {name deck log} $jobs {
-        set channel [open $log w]
-        puts -nonewline $channel $outputs($name)
-        close $channel
-        if {$outputs($name,status) ne "0"} {
-            error "kit_compare: ngspice on $deck stopped with $outputs($name,status), see $log"
-        }
-        set errors [file rootname $log].err
-        set channel [open $errors r]
-        set messages [read $channel]
-        close $channel
-        foreach line [split $messages \n] {
-            if {[regexp -nocase -- $failures [string trim $line]]} {
-                error "kit_compare: ngspice on $deck reports '[string trim $line]', see $errors"
-            }
-        }
-        dict set result $name $outputs($name)
-    }
-    return $result
+    set spice::ngspice $ngspice
+    return [spice::run_decks kit_compare $jobs [expr {[llength $jobs] / 3}]]
 }
 
 proc kit_compare::parse {output keys} {
-    set values {}
-    foreach line [split $output \n] {
-        set line [string trimright $line \r]
-        if {![string match "kc *" $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "kit_compare: garbled result line '$line'"
-        }
-        set key [lindex $words 1]
-        if {[dict exists $values $key]} {
-            error "kit_compare: result $key is printed twice"
-        }
-        dict set values $key [number [lindex $words 2] "result $key"]
-    }
-    set missing {}
-    foreach key $keys {
-        if {![dict exists $values $key]} {
-            lappend missing $key
-        }
-    }
-    if {[llength $missing]} {
-        error "kit_compare: ngspice printed no value for [join $missing {, }]"
-    }
-    foreach key [dict keys $values] {
-        if {$key ni $keys} {
-            error "kit_compare: unexpected result $key"
-        }
-    }
-    return $values
+    return [spice::parse kit_compare kc $output $keys]
 }
 
 # Figures

@@ -5,11 +5,14 @@ The rows below come from the design review of the at12t architecture, held
 before design work started, from a second set of cases raised later against
 the architecture and the specification, from a review of the bundled stage
 (rows 16 to 20) and from a review of the change to the delay cell (rows 21
-to 24). Row 25 is a case found in use. Each row gives a case that breaks the
+to 24). Row 25 is a case found in use. Rows 26 and 27 come from a review
+of the delay cell's schematic sizing, run in ngspice on the schematic, and
+row 28 from the sizing bench. Each row gives a case that breaks the
 architecture as it stood, how severe it is, what was changed, and the test or
 run that covers it. Where that test does not exist yet, the row names the
 issue that builds it, and signoff/pending holds a ``library:review:N`` row
-until it does.
+until it does. Rows 1 to 24 hold every case of the architecture's own design
+review, which has none that this table lacks.
 
 Issues are named by their titles: *Row template* (row template and the central
 row cells through signoff in CI), *Template repair* (implants past the rails,
@@ -39,9 +42,11 @@ fault).
        span 0.9 to 4.2 ns. ``dlyr`` refuses a length below 0.15 um or one
        that is not a number, and the table lookup refuses a target outside
        the table.
-     - Not built yet. The schematic sweep comes with *Delay cell circuit*,
-       the generator tests with *Delay generator*, the table span test and
-       the dlyr_s_delay row with the calibration work.
+     - ``make sizing`` on commit 2c087e9: 0.416 ns at L = 0.15 um at tt at
+       schematic level, against 0.7 ns, and 4.599 ns at the longest length
+       (10 um). Not built yet: the generator tests come with *Delay
+       generator*, the table span test and the dlyr_s_delay row with the
+       calibration work.
    * - 2
      - ``remove_buffers`` deletes buf_2 and buf_8 from a hand-written netlist
        in this machine's OpenROAD (RSZ-0026), and ``repair_timing`` resizes
@@ -87,18 +92,26 @@ fault).
      - high
      - The calibration table carries a 125 C column, and each pick is
        checked there before its layout is frozen.
-     - Not built yet: the schematic tracking figures come with *Delay cell
-       circuit*, the track rows with the matching study.
+     - ``make sizing`` on commit 2c087e9 simulates the cells matched to the
+       22- and 42-stage chains from -40 to 125 C. From 25 to 125 C the
+       error stays within -0.6% and +4.4%, and at -40 C it is +9.2% and
+       +2.3%. Not built yet: the track rows on extracted cells, with the
+       matching study. Row 27 covers ss at -40 C.
    * - 7
      - The rising delay depends on how long A was low: 2.56 ns from a cold
        start, 2.50 ns after 20 ns low, 2.34 ns after 1 ns and 2.15 ns after
        0.3 ns in the first candidate at L = 2 um.
      - high
-     - A reset device restores the node between Mn2 and Mn3 while A is
-       low. Every bench and the characteriser hold A low for 20 ns before a
-       measured rise, and the datasheet gives the least low time.
-     - Not built yet: the recovery rows come with *Delay cell circuit* and
-       *Delay generator* (see also row 13).
+     - A pull-up reset on A restores both ends and every joint of Mn2
+       while A is low (row 23). Every bench and the characteriser hold A
+       low for 20 ns before a measured rise, and the datasheet gives the
+       least low time.
+     - ``make sizing`` on commit 2c087e9 prints the signed change after
+       1 ns and 0.3 ns low for every length and corner. After 1 ns the
+       worst was -1.07% (L = 0.15 um, ss). After 0.3 ns it was -4.75% at
+       10 um and ss, because long segments recharge slowly. Not built yet: the
+       recovery rows on extracted cells, with *Delay generator* (see also
+       row 13).
    * - 8
      - With one ngspice start per point and no budget for the calibration,
        spread and power runs, CI came to 62 to 65 minutes.
@@ -113,14 +126,17 @@ fault).
        p-well height, and with three equal segments the drawn total moves in
        steps of 0.015 um, so the spread shift cannot be exactly 0.020 um.
      - medium
-     - Mn2 is drawn as a string of segments of 1 to 2 um (a single long
-       device is not a fair model, see the Long devices part of the
-       measured facts) in at most two rows. The template puts the n-well
-       edge at 2.21 um, which leaves 0.3 to 1.87 um for n diffusion. The
+     - Mn2 is drawn as a string of segments (a single long device is not a
+       fair model, see the Long devices part of the measured facts) in at
+       most two rows. From 0.6 to 10 um it is four segments of 0.15 to 2.5 um,
+       two rows of two, with W = 0.65 um. The template puts the n-well
+       edge at 2.21 um, which leaves 0.3 to 1.87 um for n diffusion, and
+       two rows of 0.65 um with 0.27 um between them take 1.57 um. The
        spread study shifts every gate of Mn2 by 0.020 um (row 22) and reads
        the drawn lengths back from the extracted netlist.
-     - Not built yet: the segment tests come with *Delay generator*, the
-       drawn lengths with the spread study.
+     - The segment rule's tests in tests/dlyr_sizing.test (count, grid,
+       refused lengths). Not built yet: the drawn rows with *Delay
+       generator*, the drawn lengths with the spread study.
    * - 10
      - The bench takes data at 10% of its final rail and OpenSTA at 50%, a
        gap of about 83 ps at tt, so no tolerance could catch a factor of 2
@@ -236,7 +252,10 @@ fault).
        of every change of count, interpolation within one count only, and a
        target inside a step refused. The spread hand check uses the slope
        within one count.
-     - Not built yet: a table test with a target inside a step, with the
+     - The segment rule keeps four segments from 0.6 to 10 um, so the
+       calibrated range has no step, and the sizing bench's interpolation
+       refuses a target between two counts (tests/dlyr_sizing.test). Not
+       built yet: a table test with a target inside a step, with the
        calibration work, and the dlyr_X_delay rows.
    * - 22
      - Shifting one segment understates a length spread. A lithographic
@@ -254,8 +273,11 @@ fault).
      - medium
      - A reset sits on every joint of Mn2, and the settled start must lie
        within 1% of the delay after 20 ns low.
-     - Not built yet: the recovery rows, a settled-start figure in the
-       sizing bench (*Delay cell circuit*) and the arcs check.
+     - ``make sizing`` on commit 2c087e9: the settled start lies within
+       +0.64% of the delay after 20 ns low at tt, at ss and 100 C and at ff,
+       and reaches +1.70% at ss, 1.6 V and -40 C, a miss listed in
+       signoff/pending. Not built yet: the recovery rows and the arcs check
+       on extracted cells.
    * - 24
      - The gencell generator cannot draw an uncontacted strip: an
        nfet_01v8 gencell with diffcov 0 still has contacts and li1 on both
@@ -287,3 +309,46 @@ fault).
        That array is not committed and CI does not run it.
      - In CI from *Routed block* on, whose DRC places cells diagonally.
        Until then signoff/pending holds ``library:review:25``.
+   * - 26
+     - With six Mn2 segments from 0.9 um and fewer below, every change of
+       count below 0.9 um stepped the delay by 4.1 to 4.6% at tt, and with 2 fF
+       added on S1 and on each joint the steps grew to 7.2 to 7.6% and the
+       six-segment floor to 1.059 ns. The 1 ns target of dlyr_s then fell
+       inside the step from five to six segments (0.988 to 1.059 ns), and
+       the 0.9 ns end of the span inside the step from four to five.
+     - medium
+     - Mn2 keeps four segments from 0.6 to 10 um, up to 2.5 um each. Four
+       0.15 um segments gave 0.808 ns with the same 2 fF.
+     - ``make sizing`` on commit 2c087e9 sweeps from 0.6 um (0.574 ns at tt
+       on the schematic). Not built yet: the extracted calibration table
+       and its span test.
+   * - 27
+     - At ss, 1.6 V and -40 C, a corner that the PDK's cell libraries carry
+       but the specification does not name, the reduced-swing line ran out
+       of headroom. S2 reached only 0.90 V through Mp3 and the diode Mp2,
+       so Mn5 barely turned on. The rise took 4.99 ns at L = 0.15 um
+       against 0.815 ns at 100 C, the 22-stage cell 3.04 times the chain,
+       and the settled start came 1.25% above the delay after 20 ns low.
+     - medium
+     - Mn5 is an lvt device (3.63 ns at L = 0.15 um), and the sizing bench
+       runs ss at -40 C as well. The diodes Mp2 and Mp4 are the reference
+       design's reduced-swing line, which the library keeps, so the
+       headroom stays short.
+     - ``make sizing`` on commit 2c087e9: the 22-stage cell is 3.64 times
+       as slow as at tt against the chain's 1.47, and the settled start
+       +1.70%. Both are listed misses in signoff/pending, and
+       ``library:review:27`` stays open.
+   * - 28
+     - The joints of Mn2 overshoot VPWR in the schematic benches: 1.89 V at
+       L = 0.15 um, 2.19 V at 3.5 um and 2.78 V at 10 um at tt, and 2.99 V
+       at 10 um at ff. The overshoot grows with the segment length, which
+       reaches 2.5 um, and comes from the quasi-static channel charge that
+       the Long devices part of the measured facts describes.
+     - low
+     - No fix yet. Shorter segments lower the overshoot (2.09 V with four
+       0.6 um segments in a scratch run) but bring back a change of count
+       inside the calibrated span (row 26). The sizing bench reports the
+       highest joint voltage of every cell.
+     - ``make sizing`` prints the peak of every swept cell. Not built yet:
+       a check of the delay against a model that does not move the channel
+       charge at once.

@@ -133,6 +133,8 @@ proc dlyr_sizing_test::values {rises falls {low 0.001} {high 1.799}} {
         dict set values d_t25_c_$index [expr {$delay * 1e-9}]
         dict set values v_t25_c_$index [expr {$sense eq "rise" ? $low : $high}]
     }
+    dict set values p_t25_c_n3 1.9
+    dict set values p_t25_c_n2 1.7
     return $values
 }
 
@@ -151,6 +153,15 @@ tcltest::test sizing-cell-figures-order {the slowest fall counts wherever it lie
     set last [dlyr_sizing::cell_figures [dlyr_sizing_test::values {2 2 2 2} {0.1 0.1 0.1 0.5}] $edges 25 c 1.8]
     list [dict get $first fall] [dict get $last fall]
 } -result {5e-10 5e-10}
+
+tcltest::test sizing-peak-order {the highest node voltage in both orders} -body {
+    list [dlyr_sizing::peak {p_t25_c_n3 2.1 p_t25_c_j1 1.9 p_t25_cx_n3 3.0} p_t25_c_] \
+        [dlyr_sizing::peak {p_t25_c_j1 1.9 p_t25_c_n3 2.1} p_t25_c_]
+} -result {2.1 2.1}
+
+tcltest::test sizing-peak-missing {no node voltage fails} -body {
+    dlyr_sizing::peak {d_t25_c_1 1e-9} p_t25_c_
+} -returnCodes error -match glob -result {*no values named p_t25_c_*}
 
 tcltest::test sizing-cell-figures-negative {a negative delay fails} -body {
     lassign [dlyr_sizing::stimulus 1.8] points edges

@@ -1,0 +1,137 @@
+# ngspice runs for the benches
+
+namespace eval spice {
+    variable ngspice ngspice
+
+    # ngspice goes on after an operating point that did not converge and
+    # after a failed measure, with only a message on standard error, so
+    # these messages there fail the run
+    variable failures {singular matrix|source stepping failed|solution failed|aborted|timestep too small|iteration limit|no convergence|^error}
+}
+
+proc spice::number {prefix text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "$prefix: $what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc spice::finish {name channel} {
+    variable running
+    variable outputs
+    append outputs($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set outputs($name,status) "exit [lindex $code 2]"
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set outputs($name,status) "killed by [lindex $code 2]"
+        } else {
+            set outputs($name,status) $message
+        }
+    } else {
+        set outputs($name,status) 0
+    }
+    incr running -1
+}
+
+# Run each {name deck log} with at most jobs ngspice at once, each with one
+# thread in the deck's folder, and return name -> output. ngspice writes
+# model checks (bsim4v5.out) to its working folder, hence the folder.
+# Standard error goes to a file of its own next to the log, because
+# ngspice's notes there can land inside a result line. Every run must exit
+# 0 and name no failure on standard error.
+proc spice::run_decks {prefix runs jobs} {
+    variable ngspice
+    variable failures
+    variable running
+    variable outputs
+    if {[auto_execok $ngspice] eq ""} {
+        error "$prefix: $ngspice is not on the PATH"
+    }
+    array unset outputs
+    set running 0
+    set queue $runs
+    while {[llength $queue] || $running > 0} {
+        if {[llength $queue] && $running < $jobs} {
+            set queue [lassign $queue name deck log]
+            set outputs($name) ""
+            set folder [file dirname [file normalize $deck]]
+            set channel [open |[list env -C $folder OMP_NUM_THREADS=1 $ngspice -b [file tail $deck] \
+                2> [file normalize [file rootname $log].err]] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list [namespace current]::finish $name $channel]
+            incr running
+            continue
+        }
+        vwait [namespace current]::running
+    }
+    set result {}
+    foreach {name deck log} $runs {
+        set channel [open $log w]
+        puts -nonewline $channel $outputs($name)
+        close $channel
+        if {$outputs($name,status) ne "0"} {
+            error "$prefix: ngspice on $deck stopped with $outputs($name,status), see $log"
+        }
+        set errors [file rootname $log].err
+        set channel [open $errors r]
+        set messages [read $channel]
+        close $channel
+        foreach line [split $messages \n] {
+            if {[regexp -nocase -- $failures [string trim $line]]} {
+                error "$prefix: ngspice on $deck reports '[string trim $line]', see $errors"
+            }
+        }
+        dict set result $name $outputs($name)
+    }
+    return $result
+}
+
+# Return key -> value from the "TAG KEY VALUE" lines of one run's output.
+# Every key must be printed once and be a number. where, if given, names
+# the run in every message.
+proc spice::parse {prefix tag output keys {where ""}} {
+    if {$where ne ""} {
+        set prefix "$prefix: $where"
+    }
+    set values {}
+    foreach line [split $output \n] {
+        set line [string trimright $line \r]
+        if {![string match "$tag *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            error "$prefix: garbled result line '$line'"
+        }
+        set key [lindex $words 1]
+        if {[dict exists $values $key]} {
+            error "$prefix: result $key is printed twice"
+        }
+        dict set values $key [number $prefix [lindex $words 2] "result $key"]
+    }
+    set missing {}
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            lappend missing $key
+        }
+    }
+    if {[llength $missing] > 6} {
+        set missing [concat [lrange $missing 0 5] "and [expr {[llength $missing] - 6}] more"]
+    }
+    if {[llength $missing]} {
+        error "$prefix: ngspice printed no value for [join $missing {, }]"
+    }
+    foreach key [dict keys $values] {
+        if {$key ni $keys} {
+            error "$prefix: unexpected result $key"
+        }
+    }
+    return $values
+}

@@ -2,7 +2,7 @@
 
 at12t is a standard-cell library for the SkyWater SKY130 process (sky130A) on a 12-track row, 4.08 um high. It is being built around a tunable asymmetric delay cell for bundled-data pipelines, whose rising edge is delayed by a calibrated time and whose falling edge resets in about one gate delay. Every cell is drawn by Tcl procedures in Magic from the PDK's own device generators, and is signed off by `signoff`.
 
-The library now holds the row template and four central row cells. The delay cells, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
+The library now holds the row template, four central row cells and the delay cell's schematic sizing. The delay cells' layouts, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
 
 ## Cells
 
@@ -20,6 +20,10 @@ buf_2's input stage has about a third of the output stage's gate width (1.07 um 
 In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells.
 
 Each cell has the ports of its schematic in `schematics/`, in this order: inputs, output, VPWR, VGND, VPB, VNB. Magic merges the tap's body labels into its supplies, so the tap's LEF has VPWR and VGND only.
+
+## Delay cell
+
+The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. `doc/dlyr.md` describes the circuit, the device sizes and the results.
 
 ## Row template
 
@@ -50,7 +54,8 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 |---|---|
 | `make` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
 | `make views` | builds, then copies the LEF files into `lef/`, which are committed |
-| `make test` | runs the Tcl tests, builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
+| `make test` | runs the Tcl tests and `make sizing`, builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
+| `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
 | `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
 
 `make test` fails when a Tcl test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR. The Tcl tests end with a line "N passed, N failed".
@@ -66,7 +71,7 @@ Nothing that the build writes goes over a committed file. After a change to a ge
 | `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the committed views, the planted faults, and later the models and the specification rows |
 | Magic 8.3 with the sky130A set-up | drawing every cell, GDS and LEF |
 | netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck |
-| GNU make, bash | the build and CI |
+| GNU make, bash, tclsh 8.6 | the build, the benches and CI |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the library is not signed off yet.
 

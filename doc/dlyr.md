@@ -1,0 +1,201 @@
+# The at12t delay cell
+
+The delay cell delays the rising edge of its input A by a time set by the length L of one device, Mn2, and passes the falling edge in about one gate delay. It is the reference paper's tunable delay element (*Tunable Delay Element for Low Power VLSI Circuit Design*, by Yang, Chao and Lin, section II), re-sized for the sky130A 1.8 V devices. This page describes the circuit at schematic level. The layout, the generator `dlyr L` and the calibration table come later and draw the sizes given here.
+
+## Circuit
+
+The cell has three parts.
+
+| Part | Devices | Job |
+|---|---|---|
+| Delay adjuster | Mp1, Mn3, Mn2, Mn1 and the resets Mr0 to MrN | an inverter whose pull-down runs through the diode Mn3 and the resistor Mn2, so its output S1 falls slowly |
+| Reduced-swing delay line | Mp3, Mp2, Mn4, Mp4, Mp5 | two stages (S1 to S2, S2 to S3) whose diodes Mp2 and Mp4 limit the swing and the current |
+| Fast-reset driver | Mn5, Mn6, Mp6, Mpo, Mno | pulls S3 down when S2 rises and A is still high, pulls S3 up as soon as A falls, and drives Y |
+
+The pull-down stack of the adjuster runs S1, Mn3, Mn2, Mn1, VGND. The diode sits above Mn2, so Mn2 has its source near ground and its full gate drive. Mn2's part of the delay then grows with temperature like a logic path, and it balances the threshold-set part, which shrinks. The switch Mn1 sits at the bottom, so S1 never shares charge with Mn2's long channel when A rises.
+
+Mn2 is written as a string of segments in series, each a device of its own, because the PDK's models are quasi-static and a single long device dumps its channel charge onto its terminals at once. A pull-up reset on A sits on both ends of Mn2 and on every joint between segments, so every node of the string starts from VPWR whatever the length of the preceding low phase.
+
+### Devices
+
+Every device has L = 0.15 um except Mn2. Only Mn2 changes between delay cells.
+
+| Device | Type | W (um) | L (um) | Drain, gate, source | Role |
+|---|---|---|---|---|---|
+| Mp1 | pfet_01v8 | 1.00 | 0.15 | S1, A, VPWR | restores S1 when A falls |
+| Mn3 | nfet_01v8_lvt | 2.00 | 0.15 | S1, S1, N3 | diode, sets the floor of S1 |
+| Mn2 | nfet_01v8_lvt | 0.65 | L, in segments | N3, VPWR, N2 | resistor that sets the delay |
+| Mn1 | nfet_01v8 | 1.00 | 0.15 | N2, A, VGND | switch, starts the discharge of S1 |
+| Mr0 to MrN | pfet_01v8 | 0.42 | 0.15 | joint, A, VPWR | reset each end and joint of Mn2 while A is low |
+| Mp3 | pfet_01v8 | 2.00 | 0.15 | P23, S1, VPWR | charges S2 as S1 falls |
+| Mp2 | pfet_01v8 | 2.00 | 0.15 | S2, S2, P23 | diode, holds S2 one threshold below VPWR |
+| Mn4 | nfet_01v8 | 0.42 | 0.15 | S2, S1, VGND | discharges S2 when S1 rises |
+| Mp4 | pfet_01v8 | 1.00 | 0.15 | P45, P45, VPWR | diode, lets Mp5 turn fully off on the reduced-swing S2 |
+| Mp5 | pfet_01v8 | 1.00 | 0.15 | S3, S2, P45 | holds S3 high while S2 is low |
+| Mn5 | nfet_01v8_lvt | 1.50 | 0.15 | S3, S2, N56 | pulls S3 down when S2 rises |
+| Mn6 | nfet_01v8 | 1.50 | 0.15 | N56, A, VGND | cut-off device, opens S3's pull-down as soon as A falls |
+| Mp6 | pfet_01v8 | 1.50 | 0.15 | S3, A, VPWR | fast reset of S3 when A falls |
+| Mpo | pfet_01v8 | 1.00 | 0.15 | Y, S3, VPWR | output pull-up |
+| Mno | nfet_01v8 | 1.00 | 0.15 | Y, S3, VGND | output pull-down |
+
+The subcircuit is `at12t_dlyr` with the ports A, Y, VPWR, VGND, VPB and VNB. The template is `schematics/dlyr.tcl`, and `at12t::dlyr::netlist L` returns the subcircuit of the cell with Mn2 at length L (um). In netlists, a device is an instance `X` followed by its name in capitals (XMN6, XMN2_3, XMR0), so a probe or a fault patch can name the same device in every view.
+
+### Segments of Mn2
+
+L is rounded to the 0.005 um grid. From 0.6 um up to the longest length, 10 um, Mn2 is four equal segments (to within one grid step), so the delay has no step from a change of segment count anywhere in the range that the calibration table will cover. A shorter cell draws as many 0.15 um segments as fit (one at 0.15 um). A length below 0.15 um, above 10 um or not a number is refused.
+
+| L (um) | Segments | Segment length (um) | Resets |
+|---|---|---|---|
+| 0.15 | 1 | 0.15 | 2 |
+| 0.30 to 0.45 | 2 to 3 | 0.15 | 3 to 4 |
+| 0.60 to 10.0 | 4 | 0.15 to 2.5 | 5 |
+
+The layout draws the four segments as two rows of two in the p-well half of the row. Two rows of W = 0.65 um with the 0.27 um diffusion spacing between them take 1.57 um, the n diffusion room that the row template leaves from 0.3 to 1.87 um, so the gates of both rows must share their poly across the gap.
+
+The count starts at 0.6 um so that the shortest four-segment cell stays well below the 0.9 ns end of the calibrated span after extraction. In the design review's run (row 26 of the design review), six segments from 0.9 um gave a floor of 0.789 ns on the schematic and 1.059 ns with 2 fF added on S1 and on every joint, and the step from five to six segments (0.988 to 1.059 ns) held the 1 ns target of dlyr_s. Four 0.15 um segments gave 0.808 ns with the same 2 fF, on the sizing before Mn5 became lvt. Segments of up to 2.5 um are longer than the 2 um of the planning study's long-device runs, and the peak voltage on their joints has not been measured yet.
+
+## Operation
+
+### Rising edge
+
+While A is low, Mp1 holds S1 at VPWR and the resets hold every node of Mn2 at VPWR. Mn4 holds S2 at VGND, Mp6 holds S3 at VPWR, and Y is low.
+
+When A rises, Mp1, Mp6 and the resets turn off and Mn1 and Mn6 turn on. S1 discharges through Mn3 and the string of Mn2 segments. Its slope is set by Mn2's current and by the charge on the string, and it slows as S1 nears its floor, one Mn3 threshold above the stack. As S1 falls, Mp3 charges S2 through the diode Mp2 while Mn4 lets go. S2 rises to about one p threshold below VPWR. Once S2 passes an n threshold, Mn5 and Mn6 pull S3 down, Mp5 turns off because its source P45 sits one threshold below VPWR, and the output inverter drives Y high.
+
+### Falling edge
+
+When A falls, Mp6 pulls S3 to VPWR at once and Mn6 opens S3's pull-down, so Y falls through Mno in about one gate delay whatever state the slow nodes are in. Mp1 then restores S1, Mn4 discharges S2, and the resets recharge Mn2's string, which readies the cell for the next rise.
+
+### Hold states
+
+With A high, S1 rests near the Mn3 floor and S2 one threshold below VPWR, so Mn4 and Mp5 conduct a little. This static current is part of the power figure. With A low every node sits at a rail.
+
+## Sizing results
+
+`make sizing` runs `benches/dlyr_sizing.tcl`. It simulates the template with junction areas on every device (0.29 um of diffusion beside each gate) and 0.5 fF of wiring on every internal node as a stand-in for extraction, a 10 fF load and a 0.1 ns input ramp. A rises first from the operating point (the settled start) and then after low phases of 20 ns, 1 ns and 0.3 ns, each after 16 ns high. The delays are read at half the supply. One ngspice runs each corner with one thread, and two run at once.
+
+The conditions are tt at 25 and 125 C, ss at 1.6 V and 100 C, ff at 1.95 V and -40 C, and ss at 1.6 V and -40 C. The last is not among the specification's corners. It is run because the reduced-swing line has its least headroom there.
+
+The figures below come from `make sizing` on commit 2c087e9 (126 s).
+
+### Sweep
+
+Rising delay after 20 ns low (ns), the worst falling over rising delay, and the signed change of the rising delay against that after 20 ns low. The changes are the worst over tt, ss at 100 C and ff, with ss at -40 C in parentheses.
+
+| L (um) | Segments | tt 25 C | tt 125 C | ss 100 C | ss -40 C | ff -40 C | Worst fall / rise | Settled start | After 1 ns low | After 0.3 ns low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.15 | 1 | 0.416 | 0.346 | 0.713 | 3.628 | 0.276 | 0.299 | +0.64% (+1.70%) | -1.07% (-1.03%) | -1.77% (-1.62%) |
+| 0.6 | 4 | 0.574 | 0.516 | 1.005 | 3.909 | 0.368 | 0.222 | +0.47% (+1.59%) | -0.78% (-0.93%) | -1.17% (-1.35%) |
+| 1 | 4 | 0.673 | 0.630 | 1.167 | 4.064 | 0.428 | 0.192 | +0.41% (+1.54%) | -0.69% (-0.88%) | -0.99% (-1.26%) |
+| 1.5 | 4 | 0.794 | 0.776 | 1.376 | 4.248 | 0.499 | 0.164 | +0.34% (+1.48%) | -0.57% (-0.83%) | -0.82% (-1.16%) |
+| 2.5 | 4 | 1.081 | 1.120 | 1.863 | 4.702 | 0.669 | 0.123 | +0.25% (+1.35%) | -0.40% (-0.72%) | -0.56% (-0.97%) |
+| 3.5 | 4 | 1.414 | 1.520 | 2.419 | 5.236 | 0.871 | 0.094 | +0.17% (+1.23%) | -0.27% (-0.62%) | -0.39% (-0.82%) |
+| 4.5 | 4 | 1.787 | 1.960 | 3.034 | 5.841 | 1.100 | 0.075 | +0.12% (+1.13%) | -0.20% (-0.54%) | -0.30% (-0.71%) |
+| 5.5 | 4 | 2.202 | 2.440 | 3.712 | 6.516 | 1.357 | 0.060 | +0.10% (+1.04%) | -0.15% (-0.46%) | -0.26% (-0.65%) |
+| 7 | 4 | 2.903 | 3.244 | 4.848 | 7.655 | 1.791 | 0.046 | +0.08% (+0.93%) | -0.10% (-0.38%) | -0.32% (-1.18%) |
+| 8.5 | 4 | 3.694 | 4.162 | 6.144 | 8.926 | 2.275 | 0.036 | +0.06% (+0.84%) | -0.09% (-0.31%) | -1.26% (-3.41%) |
+| 10 | 4 | 4.599 | 5.242 | 7.636 | 10.332 | 2.813 | 0.029 | +0.06% (+0.77%) | -0.07% (-0.26%) | -4.75% (-6.24%) |
+
+The worst fall over rise is 0.299, at L = 0.15 um and tt, 125 C. The falling delay is 0.101 to 0.104 ns at tt, 0.134 to 0.137 ns at ss and 0.082 ns at ff. Y settled within 0.1 mV of each rail at every point. A 4.2 ns delay at tt needs about 9.3 um, four segments of 2.33 um. Note that long segments cost recovery after a very short low phase: at 10 um a 0.3 ns low phase shortens the next delay by 4.75% at ss.
+
+The report also gives the highest voltage on any node of Mn2's string. The joints overshoot VPWR, in a scratch run at the rising edge of A, and the overshoot grows with the segment length.
+
+| L (um) | Segment length (um) | Highest joint voltage, tt 25 C (V) | Highest over every condition (V) |
+|---|---|---|---|
+| 0.15 | 0.15 | 1.89 | 2.04 (ff) |
+| 1.5 | 0.375 | 1.95 | 2.12 (ff) |
+| 3.5 | 0.875 | 2.19 | 2.35 (ff) |
+| 5.5 | 1.375 | 2.53 | 2.58 (ff) |
+| 8.5 | 2.125 | 2.74 | 2.92 (ff) |
+| 10 | 2.5 | 2.78 | 2.99 (ff) |
+
+These come from `make sizing` on the commit after 2c087e9, which adds the column and leaves every other figure unchanged. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
+
+### Chains
+
+The datapath reference is a chain of at12t_nand4_1 schematics switching through D, the slowest input, with A, B and C high, each stage loaded by the next and the last by one more nand4_1. The 22-stage delay is read at the 22nd stage of the 42-stage chain, which sees the same load. These figures agree with the planning study's chain within 1 ps.
+
+| Condition | 22 stages (ns) | 42 stages (ns) |
+|---|---|---|
+| tt, -40 C | 1.378 | 2.627 |
+| tt, 0 C | 1.429 | 2.726 |
+| tt, 25 C | 1.459 | 2.784 |
+| tt, 50 C | 1.488 | 2.839 |
+| tt, 75 C | 1.515 | 2.890 |
+| tt, 100 C | 1.539 | 2.937 |
+| tt, 125 C | 1.560 | 2.978 |
+| ss, 1.6 V, 100 C | 2.300 | 4.393 |
+| ss, 1.6 V, -40 C | 2.139 | 4.085 |
+| ff, 1.95 V, -40 C | 1.072 | 2.044 |
+
+### Tracking
+
+The bench interpolates the length that matches each chain at tt and 25 C, within the four-segment range, and simulates that cell at every condition. Tracking error is (cell - chain) / chain.
+
+| Condition | 22 stages, L = 3.630 um | 42 stages, L = 6.760 um |
+|---|---|---|
+| tt, -40 C | +9.2% | +2.3% |
+| tt, 0 C | +1.8% | -0.2% |
+| tt, 25 C | 0.0% | 0.0% |
+| tt, 50 C | -0.6% | +0.8% |
+| tt, 75 C | -0.5% | +1.9% |
+| tt, 100 C | 0.0% | +3.1% |
+| tt, 125 C | +1.0% | +4.4% |
+| ss, 1.6 V, 100 C | +8.5% | +6.0% |
+| ss, 1.6 V, -40 C | +148.2% | +82.6% |
+| ff, 1.95 V, -40 C | -16.1% | -16.0% |
+
+| Ratio against tt, 25 C | Cell, 22 stages | Chain, 22 stages | Cell, 42 stages | Chain, 42 stages |
+|---|---|---|---|---|
+| ss, 100 C | 1.710 | 1.576 | 1.672 | 1.578 |
+| ss, -40 C | 3.638 | 1.466 | 2.679 | 1.467 |
+| ff, -40 C | 0.616 | 0.735 | 0.617 | 0.734 |
+
+### Width of Mn2
+
+Mn2's width moves the ff/tt ratio, as the planning study found. Each row below is `tclsh benches/dlyr_sizing.tcl --study` with Mn2 at the width given, on the sizing of commit d0f8d0d (Mn5 nfet_01v8 and six segments from 0.9 um). That sizing gave an ff/tt ratio of 0.620, against 0.616 for the committed one, so the trend holds. Area is Mn2's gate area for the 42-stage match, W x L.
+
+| Mn2 W (um) | Segments | L for 42 stages (um) | Mn2 gate area (um2) | ff / tt, 22 and 42 stages | ss / tt, 22 and 42 stages | Error at tt, -40 C, 22 stages | After 0.3 ns low, 42-stage cell | Two rows fit |
+|---|---|---|---|---|---|---|---|---|
+| 0.42 | 6 | 5.285 | 2.2 | 0.605, 0.601 | 1.779, 1.734 | +15.9% | -0.2% | yes |
+| 0.65 | 6 | 6.030 | 3.9 | 0.620, 0.617 | 1.710, 1.678 | +15.5% | -0.2% | yes |
+| 1.0 | 7 | 6.300 | 6.3 | 0.630, 0.626 | 1.685, 1.654 | +15.5% | -0.4% | no |
+| 2.0 | 6 | 6.920 | 13.8 | 0.639, 0.644 | 1.651, 1.613 | +15.3% | -23.2% | no |
+| 3.0 | 6 | 6.890 | 20.7 | 0.643, 0.648 | 1.645, 1.606 | +15.8% | -37.4% | no |
+
+The chains' ratios are 0.735 and 0.734 at ff and 1.576 and 1.578 at ss. The sweeps were `--lengths` 0.15 um and the main run's lengths from 0.9 to 8.5 um scaled by W / 0.65 for 0.42 and 1.0 um (`--segments 6` and `7`), and unscaled with `--segments 6` for 2.0 and 3.0 um, so that the slowest cell still settles within the 16 ns high phase at ss.
+
+Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no width reaches the chain's 0.735. It helps the ss ratio more. The cost grows fast. The matched length grows a little with W, so the gate area of Mn2 grows faster than W, and from 2 um up the minimum-width resets can no longer recharge the string in a short low phase, so a 0.3 ns low phase shortens the next delay by up to 37%. Past 0.65 um two rows of segments no longer fit in the p-well half. Mn2 is therefore 0.65 um wide.
+
+### Limits
+
+| Figure | Limit | Result | Met |
+|---|---|---|---|
+| Rising delay at L = 0.15 um, tt | at most 0.7 ns | 0.416 ns | yes |
+| Rising delay at 10 um, tt | at least 4.2 ns | 4.599 ns | yes |
+| Falling over rising delay, every condition and length | under 0.333 | 0.299 | yes |
+| Output below VPWR when high | at most 50 mV | 0.0 mV | yes |
+| Output above VGND when low | at most 50 mV | 0.1 mV | yes |
+| Change after 1 ns low | -5% to +5% | -1.07% | yes |
+| Change of a settled start | -1% to +1% | +1.70% (ss, -40 C) | no |
+| Tracking, 25 to 125 C, 22 stages | -10% to +10% | +1.0% | yes |
+| Tracking, 25 to 125 C, 42 stages | -10% to +10% | +4.4% | yes |
+| Tracking, -40 and 0 C, 22 stages | -10% to +10% | +9.2% | yes |
+| Tracking, -40 and 0 C, 42 stages | -10% to +10% | +2.3% | yes |
+| Corner ratios against the chain's, 22 stages | -10% to +10% | +148.2% (ss, -40 C) | no |
+| Corner ratios against the chain's, 42 stages | -10% to +10% | +82.6% (ss, -40 C) | no |
+
+The corner ratio limit is the project's own, the tracking figure applied to the ratios. The bench fails when a figure misses without a `library:sizing:` row in `signoff/pending`, or when a met figure still has one. The three misses are listed there with their values.
+
+- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.6 times as slow as at tt against the chain's 1.47. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
+- At ff and -40 C the cell is 16% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.5% of the chain.
+- Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). An lvt Mn3 narrowed the 22-stage error at -40 C by about 8 points at a cost of about 3 points at ss, and none moved the ff ratio past 0.62. These runs are not committed.
+
+## What remains
+
+The next steps move these figures and are not run yet.
+
+- Extraction adds diffusion and wiring capacitance beyond the 0.5 fF per node assumed here. Each length moves, and the extracted rising delay at 0.15 um must stay at most 0.8 ns.
+- The drawn Mn2 string and its resets add capacitance on every joint that grows with the segment length, so the segment rule and the reset sizes are checked again on the generator's extracted netlists.
+- The calibration table maps L to the extracted delay at tt and 25 and 125 C, and the cells dlyr_s, dlyr_m and dlyr_l are picked from it.
+- The ff margin of a bundled stage has to carry the -16% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
