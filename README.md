@@ -83,4 +83,4 @@ Nothing that the build writes goes over a committed file. After a change to a ge
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 8289fc1, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 27 s: 5 s in the Tcl tests, 4 s building the cells and 17 s in `signoff run`. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 24 s.
+A whole run of `.ci/run` on a clean clone of commit 2a7b25b, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 168 s: 15 s in the Tcl tests, 133 s in `make sizing`, 3 s building the cells and 17 s in `signoff run`. `make sizing` must stay under 3 minutes on two cores. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s.

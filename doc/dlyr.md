@@ -109,7 +109,7 @@ The report also gives the highest voltage on any node of Mn2's string. The joint
 | 8.5 | 2.125 | 2.74 | 2.92 (ff) |
 | 10 | 2.5 | 2.78 | 2.99 (ff) |
 
-These come from `make sizing` on the commit after 2c087e9, which adds the column and leaves every other figure unchanged. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
+These come from `make sizing` on commit 2a7b25b, which adds the column and leaves every other figure unchanged. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
 
 ### Chains
 
