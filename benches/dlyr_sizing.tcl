@@ -362,8 +362,7 @@ proc dlyr_sizing::match_length {points target} {
     return [format %.3f [expr {round($length / $grid) * $grid}]]
 }
 
-# Return {state text}: state is met, miss or listed for a value against a
-# limit {min A max B}; listed means a miss with a pending row
+# Return 1 when value lies within a limit {?min A? ?max B?}, bounds included
 proc dlyr_sizing::judge {value limit} {
     set met 1
     if {[dict exists $limit min] && $value < [dict get $limit min]} {
