@@ -6,7 +6,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap
+CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 
 .PHONY: all cells views test tcltest sizing signoff nand4-word compare clean
@@ -30,6 +30,7 @@ cells:
 views: cells
 	@mkdir -p lef
 	cp build/lef/*.lef lef/
+	cp build/schematics/at12t_dlyr_*.spice schematics/
 
 test: tcltest sizing signoff
 

@@ -13,6 +13,6 @@ proc at12t::build {name gdsdir lefdir} {
     if {![dict exists $generators $name]} {
         error "at12t: unknown cell '$name', known cells are [known_cells]"
     }
-    [dict get $generators $name]
+    {*}[dict get $generators $name]
     write_views $gdsdir $lefdir
 }

@@ -7,7 +7,13 @@ the architecture and the specification, from a review of the bundled stage
 (rows 16 to 20) and from a review of the change to the delay cell (rows 21
 to 24). Row 25 is a case found in use. Rows 26 and 27 come from a review
 of the delay cell's schematic sizing, run in ngspice on the schematic, and
-row 28 from the sizing bench. Each row gives a case that breaks the
+row 28 from the sizing bench. Rows 29 and 30 were found while the delay
+generator was built, and a review of its layout worked lengths from 0.15 to
+10 um, abutment with a fill cell and the tap beside the raised n-well, and
+two routed OpenROAD blocks of delay cells, and found no fault in the
+layout. Its two other findings, five pending rows of dlyr_m that no longer
+failed and a Tcl test that cannot pass, came from a copy taken before the
+rows were removed and the test was listed in tests/misses. Each row gives a case that breaks the
 architecture as it stood, how severe it is, what was changed, and the test or
 run that covers it. Where that test does not exist yet, the row names the
 issue that builds it, and signoff/pending holds a ``library:review:N`` row
@@ -44,9 +50,9 @@ fault).
        the table.
      - ``make sizing`` on commit 2c087e9: 0.416 ns at L = 0.15 um at tt at
        schematic level, against 0.7 ns, and 4.599 ns at the longest length
-       (10 um). Not built yet: the generator tests come with *Delay
-       generator*, the table span test and the dlyr_s_delay row with the
-       calibration work.
+       (10 um). tests/dlyr.test refuses 0.145 um, an empty length, "abc"
+       and 10.005 um, and draws 0.15 and 10 um. Not built yet: the table
+       span test and the dlyr_s_delay row come with the calibration work.
    * - 2
      - ``remove_buffers`` deletes buf_2 and buf_8 from a hand-written netlist
        in this machine's OpenROAD (RSZ-0026), and ``repair_timing`` resizes
@@ -66,7 +72,9 @@ fault).
      - Two fault entries, one for lvs and one for dlyr_m_high. Levels are
        read at fixed times, the delay measures are listed in may_fail, and
        every run sets rshunt to 1e12 ohm.
-     - Not built yet: both entries come with *Delay generator*.
+     - The fault entries mn6_gate_cut_lvs and mn6_gate_cut_high in
+       signoff/at12t.toml, and the bench test dlyr-bench-gate-cut, which
+       prints high_mv near 1800 with the delays failed.
    * - 4
      - A build that writes views over their committed copies lets the
        rebuilt check compare a file with itself, so a stale view passes.
@@ -109,9 +117,10 @@ fault).
      - ``make sizing`` on commit 2c087e9 prints the signed change after
        1 ns and 0.3 ns low for every length and corner. After 1 ns the
        worst was -1.07% (L = 0.15 um, ss). After 0.3 ns it was -4.75% at
-       10 um and ss, because long segments recharge slowly. Not built yet: the
-       recovery rows on extracted cells, with *Delay generator* (see also
-       row 13).
+       10 um and ss, because long segments recharge slowly. The
+       dlyr_m_recovery row is measured on the extracted at12t_dlyr_m at tt,
+       ss and ff. Not built yet: the rows of dlyr_s and dlyr_l, which wait
+       for their cells (see also row 13).
    * - 8
      - With one ngspice start per point and no budget for the calibration,
        spread and power runs, CI came to 62 to 65 minutes.
@@ -135,8 +144,11 @@ fault).
        spread study shifts every gate of Mn2 by 0.020 um (row 22) and reads
        the drawn lengths back from the extracted netlist.
      - The segment rule's tests in tests/dlyr_sizing.test (count, grid,
-       refused lengths). Not built yet: the drawn rows with *Delay
-       generator*, the drawn lengths with the spread study.
+       refused lengths), and tests/dlyr.test, which extracts drawn cells and
+       reads back the segment count, the reset count and the drawn lengths.
+       The rows sit at 0.37 to 1.02 um and 1.29 to 1.94 um, under an n-well
+       edge raised to 2.28 um over the string (row 29). Not built yet: the
+       spread study.
    * - 10
      - The bench takes data at 10% of its final rail and OpenSTA at 50%, a
        gap of about 83 ps at tt, so no tolerance could catch a factor of 2
@@ -176,8 +188,10 @@ fault).
        max 5). The dlyr bench prints the signed change
        (t(1 ns) - t(20 ns)) / t(20 ns) x 100, and its tests include one
        case that is shorter and one that is longer.
-     - Not built yet: the dlyr bench and its tests come with *Delay
-       generator*.
+     - benches/dlyr.spice prints dlyr_m_recovery_pct as that signed change.
+       tests/dlyr_bench.test runs the deck on ideal stand-ins 5% longer and
+       5% shorter after 1 ns low, and 5.2% past each bound, and compares
+       every printed figure with the hand-calculated one.
    * - 14
      - Single-input launches miss the slower fall when a whole word changes
        at once. ``make nand4-word`` on the extracted at12t_nand4_1 at tt and
@@ -276,8 +290,9 @@ fault).
      - ``make sizing`` on commit 2c087e9: the settled start lies within
        +0.64% of the delay after 20 ns low at tt, at ss and 100 C and at ff,
        and reaches +1.70% at ss, 1.6 V and -40 C, a miss listed in
-       signoff/pending. Not built yet: the recovery rows and the arcs check
-       on extracted cells.
+       signoff/pending. dlyr_m_recovery is measured on the extracted
+       at12t_dlyr_m, -0.07% at tt. Not built yet: the arcs check on
+       extracted cells, with *Characterisation*.
    * - 24
      - The gencell generator cannot draw an uncontacted strip: an
        nfet_01v8 gencell with diffcov 0 still has contacts and li1 on both
@@ -285,8 +300,10 @@ fault).
      - low
      - Mn2's segments are abutted gencells on shared, contacted diffusion,
        and the width limit and node capacitance follow from that.
-     - Not built yet: the delay generator's layout and its extracted
-       netlist (*Delay generator*).
+     - ``dlyr`` draws Mn2 as gencell segments on shared, contacted
+       diffusion, with a reset on every contact. at12t_dlyr_m passes lvs
+       against the template's schematic, and its extracted netlist carries
+       the joints' diffusion.
    * - 25
      - Implants stopped exactly on the rail edge. In a placed and routed
        trial block, an MX nand4_1 ending at x = 59.80 um below a VGND rail
@@ -352,3 +369,34 @@ fault).
      - ``make sizing`` prints the peak of every swept cell. Not built yet:
        a check of the delay against a model that does not move the channel
        charge at once.
+   * - 29
+     - With Mn2's rows at 0.30 to 0.95 um and 1.22 to 1.87 um, their
+       low-threshold implant reached 0.12 um from VGND, and two delay cells
+       flipped across VGND put it 0.24 um apart, against 0.38 um for
+       lvtn.2 (signoff's abutment check, in KLayout). Moving every
+       low-threshold device up to start at 0.37 um puts row B's top at
+       1.94 um, 0.27 um from the template's n-well edge against 0.34 um for
+       diff/tap.9, and a neighbour's n-well reaches 0.19 um into the cell.
+     - high
+     - The low-threshold devices start 0.37 um above VGND. Over Mn2's
+       string the n-well edge is raised by 0.07 um to 2.28 um, from the
+       cell's left edge to 0.5 um past the string, and the string starts
+       0.425 um from the left edge, 0.358 um from a neighbour's n-well
+       corner.
+     - signoff's drc and abutment checks on at12t_dlyr_m. The review of
+       the layout placed a template-built fill cell and the tap beside the
+       raised side in every flip, with dlyr cells of 0.15, 0.605, 5.025 and
+       10 um, and found them clean in both decks (scratch runs, not
+       committed). Not built yet: fill_1 and fill_2, with *Routed block*.
+   * - 30
+     - The gencell generator centres a device on its own origin, so it
+       draws a gate of an odd number of 0.005 um grid steps one step long:
+       a 1.255 um segment came out 1.26 um, which lvs's 1% tolerance would
+       not show.
+     - medium
+     - ``dlyr`` draws such a segment one step long and erases a 0.005 um
+       strip of its poly back to diffusion after the cell is flattened.
+     - tests/dlyr.test extracts the drawn cell and checks that the
+       segments of 5.025 um (1.255 um three times and 1.260 um) and of
+       0.155 um are drawn at their own lengths. The review found the same
+       for 1.875 and 2.495 um segments.

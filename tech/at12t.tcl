@@ -50,6 +50,9 @@ namespace eval at12t {
     variable labelled {}
     variable nsdm {}
     variable psdm {}
+
+    # erasures that wait until the drawing is flattened, as {layer box}
+    variable trims {}
 }
 
 # Numbers and grid
@@ -180,6 +183,7 @@ proc at12t::begin {name sites port_order} {
     }
     set ports $port_order
     set labelled {}
+    variable trims {}
 
     # Magic reads property coordinates in its present units, which the first
     # gencell call changes, so fix them before anything is drawn
@@ -295,10 +299,11 @@ proc at12t::pin {name x y {class input}} {
 
 # Devices
 
-# Place a gencell device with its gate centre at x y. Options: -fingers N,
-# and -drain open, which leaves out the drain (left) contact and draws the
+# Place a gencell device with its gate centre at x y. Options: -fingers N;
+# -drain open, which leaves out the drain (left) contact and draws the
 # diffusion only 0.25 um past the gate there, for a device whose drain is
-# contacted by a narrower neighbour
+# contacted by a narrower neighbour; and -gap G, the distance from the gate
+# to its contacts (default contact_gap)
 proc at12t::device {kind x y w l args} {
     variable devices
     variable cell
@@ -320,24 +325,34 @@ proc at12t::device {kind x y w l args} {
     }
     set nf 1
     set drain contact
+    set gap $contact_gap
     foreach {option value} $args {
         switch -- $option {
             -fingers {set nf $value}
             -drain {set drain $value}
-            default {error "at12t: unknown device option '$option', expected -fingers or -drain"}
+            -gap {set gap [ongrid $value "$kind contact gap"]}
+            default {error "at12t: unknown device option '$option', expected -fingers, -drain or -gap"}
         }
+    }
+    if {$gap < $contact_gap - 1e-9} {
+        error "at12t: $kind contact gap $gap um is below the $contact_gap um minimum"
     }
     if {![string is integer -strict $nf] || $nf < 1} {
         error "at12t: $kind finger count must be a positive whole number, got '$nf'"
     }
-    set x [ongrid $x "device x"]
+    # a gate of an odd number of grid steps is centred on a half step, so
+    # check its edges rather than its centre
+    set half [expr {$l / 2.0}]
+    ongrid [format %.4f [expr {$x - $half}]] "device gate edge"
+    ongrid [format %.4f [expr {$x + $half}]] "device gate edge"
+    set x [format %.4f [expr {double($x)}]]
     set y [ongrid $y "device y"]
 
     # contact 0.05 um from the gate, enclosed 0.04 um along the channel and
     # 0.06 um across it, in diffusion of the device's full width
-    set contact [dict create gate_to_diffcont [expr {$contact_gap + 0.085}] \
+    set contact [dict create gate_to_diffcont [expr {$gap + 0.085}] \
         diff_surround 0.04 diff_overlap_cont 0.02 \
-        diff_extension [expr {$contact_gap + 0.17 + 0.04}]]
+        diff_extension [expr {$gap + 0.17 + 0.04}]]
     switch -- $drain {
         contact {}
         open {dict set contact drain_proc at12t::open_drain; dict set contact diff_extension 0.25}
@@ -391,6 +406,14 @@ proc at12t::poly_contact {x y {dir h} {ext {0.08 0.08}}} {
     }
 }
 
+# Erase a layer from a box once the drawing is flattened, for a change to
+# a generated device that cannot be made inside its own cell
+proc at12t::trim {layer x1 y1 x2 y2} {
+    variable trims
+    foreach value [list $x1 $y1 $x2 $y2] {ongrid $value "trim edge"}
+    lappend trims [list $layer $x1 $y1 $x2 $y2]
+}
+
 # Finish
 
 # Give the finished cell its abutment box, areaid.standardc and implants
@@ -430,6 +453,12 @@ proc at12t::finish {{lefclass CORE}} {
     load ${cell}_draw
     flatten $cell
     load $cell
+    variable trims
+    foreach trim $trims {
+        lassign $trim layer x1 y1 x2 y2
+        box $x1 $y1 $x2 $y2
+        erase $layer
+    }
     boundary
     property LEFclass $lefclass
     property LEFsite at12t
@@ -442,6 +471,15 @@ proc at12t::write_views {gdsdir lefdir} {
     file mkdir $gdsdir $lefdir
     load $cell
     gds write [file join $gdsdir $cell.gds]
+
+    # a generator that writes its own schematic leaves it beside the GDS
+    if {[info exists dlyr::schematics] && [dict exists $dlyr::schematics $cell]} {
+        set folder [file join [file dirname $gdsdir] schematics]
+        file mkdir $folder
+        set out [open [file join $folder $cell.spice] w]
+        puts -nonewline $out [dict get $dlyr::schematics $cell]
+        close $out
+    }
     set lef [file join $lefdir $cell.lef]
     lef write $lef
 

@@ -149,6 +149,23 @@ tcltest::test device-drain-garbled {a drain that is neither contact nor open is 
     at12t::device nfet 0.69 0.675 0.65 0.15 -drain shut
 } -returnCodes error -match glob -result "*drain must be contact or open, got 'shut'*"
 
+tcltest::test device-gap-short {a contact gap just under the minimum is refused} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.15 -gap 0.045
+} -returnCodes error -match glob -result "*nfet contact gap 0.045 um is below the 0.05 um minimum*"
+
+tcltest::test device-gap-garbled {a garbled contact gap is refused} -setup {scratch 3} -body {
+    at12t::device nfet 0.69 0.675 0.65 0.15 -gap 0.05x
+} -returnCodes error -match glob -result "*nfet contact gap must be a number, got '0.05x'*"
+
+tcltest::test device-odd-length {a gate of an odd number of grid steps is centred on a half step} -setup {scratch 3} -body {
+    list [catch {at12t::device nfet 0.6925 0.675 0.65 0.155}] \
+        [catch {at12t::device nfet 0.69 0.675 0.65 0.155} message] $message
+} -result {0 1 {at12t: device gate edge 0.6125 um is off the 0.005 um grid}}
+
+tcltest::test trim-off-grid {an erasure off the grid is refused} -setup {scratch 3} -body {
+    at12t::trim poly 0.4325 0.17 0.435 1.08
+} -returnCodes error -result {at12t: trim edge 0.4325 um is off the 0.005 um grid}
+
 tcltest::test device-unknown {an unknown device kind is refused} -setup {scratch 3} -body {
     at12t::device nokit_nfet 0.69 0.675 0.65 0.15
 } -returnCodes error -match glob -result "*unknown device kind 'nokit_nfet'*"
@@ -180,7 +197,7 @@ tcltest::test build-script-no-cell {the build script fails when no cell is named
 # Every registered cell is drawn on a whole number of sites
 foreach name [at12t::known_cells] {
     tcltest::test width-$name "$name is a whole number of sites wide" -body {
-        [dict get $at12t::generators $name]
+        {*}[dict get $at12t::generators $name]
         lassign [property FIXED_BBOX] x1 y1 x2 y2
         list [expr {($x2 - $x1) % round($at12t::site_width / $at12t::grid)}] \
             [expr {($y2 - $y1) * $at12t::grid}]

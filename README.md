@@ -2,7 +2,7 @@
 
 at12t is a standard-cell library for the SkyWater SKY130 process (sky130A) on a 12-track row, 4.08 um high. It is being built around a tunable asymmetric delay cell for bundled-data pipelines, whose rising edge is delayed by a calibrated time and whose falling edge resets in about one gate delay. Every cell is drawn by Tcl procedures in Magic from the PDK's own device generators, and is signed off by `signoff`.
 
-The library now holds the row template, four central row cells and the delay cell's schematic sizing. The delay cells' layouts, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
+The library now holds the row template, four central row cells, the delay generator and the delay cell at12t_dlyr_m. The other delay cells, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
 
 ## Cells
 
@@ -12,6 +12,7 @@ The library now holds the row template, four central row cells and the delay cel
 | at12t_buf_2 | X = A | 4 | 1.84 x 4.08 | input n 0.42, p 0.65; output 2 x n 0.65, 2 x p 1.00 |
 | at12t_nand4_1 | Y = !(A & B & C & D) | 5 | 2.30 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
 | at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
+| at12t_dlyr_m | Y = A, rising edge delayed 2.07 ns at tt | 29 | 13.34 x 4.08 | 25 devices, Mn2 L = 5.025 um in 4 segments (see `doc/dlyr.md`) |
 
 Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8, where the PDK's cells use pfet_01v8_hvt. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells.
 
@@ -23,7 +24,9 @@ Each cell has the ports of its schematic in `schematics/`, in this order: inputs
 
 ## Delay cell
 
-The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. `doc/dlyr.md` describes the circuit, the device sizes and the results.
+The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. The generator `at12t::dlyr L ?name?` in `cells/dlyr.tcl` draws a delay cell for a length of Mn2 and writes its schematic from the same template, so the committed `schematics/at12t_dlyr_*.spice` are generated files. `doc/dlyr.md` describes the circuit, the device sizes, the layout and the results.
+
+The delay cell departs from the template in two places. Its low-threshold devices start 0.37 um above VGND, and the n-well edge is raised to 2.28 um over Mn2's string, from the cell's left edge to just past the string.
 
 ## Row template
 
@@ -53,7 +56,7 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 | Command | What it does |
 |---|---|
 | `make` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
-| `make views` | builds, then copies the LEF files into `lef/`, which are committed |
+| `make views` | builds, then copies the LEF files into `lef/` and the delay cells' schematics into `schematics/`, which are committed |
 | `make test` | runs the Tcl tests and `make sizing`, builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
 | `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
 | `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
@@ -62,7 +65,9 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 
 Each cell is drawn in a Magic run of its own. Magic 8.3 has dropped the second n+ mask hint of the tap when the other cells were drawn before it in the same run, so the build never shares a run between cells.
 
-Nothing that the build writes goes over a committed file. After a change to a generator, run `make views` and commit `lef/`. The check rebuilt holds every committed LEF equal to the one just built, so a stale one fails CI.
+Nothing that the build writes goes over a committed file. After a change to a generator, run `make views` and commit `lef/` and `schematics/`. The check rebuilt holds every committed LEF and generated schematic equal to the one just built, so a stale one fails CI.
+
+A Tcl test that fails and stays in is listed in `tests/misses` with its reason. Its failure is reported and does not fail the run, and a listed test that passes, or a name that no test has, fails it.
 
 ## Required tools
 

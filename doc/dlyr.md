@@ -1,6 +1,6 @@
 # The at12t delay cell
 
-The delay cell delays the rising edge of its input A by a time set by the length L of one device, Mn2, and passes the falling edge in about one gate delay. It is the reference paper's tunable delay element (*Tunable Delay Element for Low Power VLSI Circuit Design*, by Yang, Chao and Lin, section II), re-sized for the sky130A 1.8 V devices. This page describes the circuit at schematic level. The layout, the generator `dlyr L` and the calibration table come later and draw the sizes given here.
+The delay cell delays the rising edge of its input A by a time set by the length L of one device, Mn2, and passes the falling edge in about one gate delay. It is the reference paper's tunable delay element (*Tunable Delay Element for Low Power VLSI Circuit Design*, by Yang, Chao and Lin, section II), re-sized for the sky130A 1.8 V devices. This page describes the circuit, its sizing at schematic level and the layout that the generator `dlyr L` draws. The calibration table comes later.
 
 ## Circuit
 
@@ -191,11 +191,65 @@ The corner ratio limit is the project's own, the tracking figure applied to the 
 - At ff and -40 C the cell is 16% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.5% of the chain.
 - Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). An lvt Mn3 narrowed the 22-stage error at -40 C by about 8 points at a cost of about 3 points at ss, and none moved the ff ratio past 0.62. These runs are not committed.
 
+## Layout
+
+`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is rounded to the 0.005 um grid. A length that is empty, not a number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn. The default name carries the length (`at12t_dlyr_5p025`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/.
+
+at12t_dlyr_m is the generator's cell at L = 5.025 um. The sizing study's tt delay after 20 ns low crosses 2.0 ns there, between 1.989 ns at 5.0 um and 2.010 ns at 5.05 um (`tclsh benches/dlyr_sizing.tcl --lengths "4.8 4.9 5.0 5.05 5.1" --study` on commit 2d7335e). The calibration table will replace this pick.
+
+![at12t_dlyr_m](images/at12t_dlyr_m.png)
+
+The picture is written by `klayout -zz -r doc/cell_picture.py -rd gds=build/gds/at12t_dlyr_m.gds -rd png=doc/images/at12t_dlyr_m.png -rd scale=70`.
+
+| Cell | L (um) | Segments (um) | Width | Area |
+|---|---|---|---|---|
+| at12t_dlyr_m | 5.025 | 1.260, 1.255, 1.255, 1.255 | 29 sites, 13.34 um | 54.4 um2 |
+
+### Floorplan
+
+From left to right the cell holds Mn2's string with its resets, then the fixed devices.
+
+| Place | Devices | Notes |
+|---|---|---|
+| String | Mn2 in two rows, a reset above each joint | width grows with L |
+| Column X | Mn1 and Mp1 on one A gate | pin A at the contact left of it |
+| x1 | Mn3 (diode) and Mp3, two fingers each on shared S1 gates | |
+| x2, x3 | Mn4 with its own S1 contact, Mp2 (diode) as two fingers | |
+| x7 | Mn5 and Mp5 on one S2 gate, the diode Mp4 beside Mp5 | |
+| x8 | output inverter | pin Y |
+| x5, x6 | Mn6 with a gate contact of its own, Mp6 as two fingers of 0.75 um | A along the top in met1 |
+
+Inside the cell, met1 carries N3 and N56 at 0.695 um, P23 and S3 at 2.975 um, A at 3.535 um, the tie from Mn2's gate strap to VPWR, and row A's joints up to their resets. The LEF lists this met1 as obstruction, so a router reaches the cell only through its li1 pins and crosses it on met2 and above.
+
+### Mn2 and its resets
+
+Row A, the lower row, holds the first half of the segments and ends at N3. Row B holds the rest from the bridge joint at the left end and ends at N2. The poly of each pair of segments is joined across the 0.27 um gap between the rows, and a strap above row B ties every gate to a contact on VPWR. The reset of each joint sits straight above the joint's contact: row B's joints reach the lower row of resets in li1, and row A's the upper row in met1. The resets' gates join a poly strap on A that runs into Mn1's gate.
+
+The contacts of the string are at least 0.94 um apart, so that a reset fits above each one. A segment shorter than 0.66 um gets the difference as diffusion between its contacts and its gate, which adds junction capacitance on its joints. The gencell generator centres a device on its own origin and can only draw a length of an even number of grid steps, so a segment of an odd number (1.255 um) is drawn one step long and its left edge is erased back to diffusion after the cell is flattened. `tests/dlyr.test` extracts drawn cells and checks that the segments add up to L exactly.
+
+### Template exceptions
+
+Magic's rules keep a contact 0.055 um from a low-threshold gate even inside a standard cell, so Mn2, Mn3 and Mn5 and the devices sharing their gates (Mp3, Mp5, Mp4) have a 0.43 um contact pitch. Every low-threshold device starts its diffusion 0.37 um above VGND, so its implant stays 0.19 um from the cell's edge and a flipped neighbour's lies 0.38 um away. With both rows of Mn2 moved up by 0.07 um, row B reaches 1.94 um, and the n-well edge is raised from 2.21 to 2.28 um over the string to keep 0.34 um from it. The string starts 0.425 um from the left edge, because a neighbour's n-well reaches 0.19 um into the cell at the template's edge height.
+
+### Results after extraction
+
+signoff extracts the layout with Magic and runs the dlyr bench (benches/dlyr.spice) on it at the specification's three corners: A is held low for 20 ns before each measured rise, Y drives 10 fF, and the levels are read at fixed times just before A moves. The figures below come from `make signoff` on the commit that adds this section, in the working tree before commit.
+
+| Corner | Rise (ns) | Fall (ns) | Fall / rise | Low (mV) | High (mV) | After 1 ns low |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 2.067 | 0.109 | 0.053 | 0.0005 | 0.0001 | -0.07% |
+| ss, 1.6 V, 100 C | 3.491 | 0.149 | 0.043 | 0.0023 | 0.0000 | -0.12% |
+| ff, 1.95 V, -40 C | 1.281 | 0.086 | 0.067 | 0.0002 | 0.0001 | -0.06% |
+
+The rising delay at tt lies inside the dlyr_m_delay window of 1.9 to 2.1 ns, 3.3% above the sizing study's 2.0 ns at the same length, and every other row of dlyr_m is met at all three corners. Magic finds 19.3 fF of wiring capacitance in the cell.
+
+The design review of the layout extracted other lengths in scratch runs, which are not committed. At tt the rising delay was 0.452 ns at 0.15 um, against the 0.8 ns limit, 0.618 ns at 0.6 um, 7.9% above the schematic because of the spread contacts, and 4.726 ns at 10 um. With wire resistance extracted as well (`parasitics = "rc"`, which this library does not set), at12t_dlyr_m rose in 2.190 ns.
+
 ## What remains
 
 The next steps move these figures and are not run yet.
 
-- Extraction adds diffusion and wiring capacitance beyond the 0.5 fF per node assumed here. Each length moves, and the extracted rising delay at 0.15 um must stay at most 0.8 ns.
-- The drawn Mn2 string and its resets add capacitance on every joint that grows with the segment length, so the segment rule and the reset sizes are checked again on the generator's extracted netlists.
+- The extracted rising delay at 0.15 um must stay at most 0.8 ns. It was 0.452 ns in the review's scratch run, and the calibration sweep will measure it in CI.
+- The drawn Mn2 string and its resets add capacitance on every joint, more for segments under 0.66 um, whose contacts are spread to 0.94 um. The segment rule and the reset sizes are checked again on the extracted netlists of the calibration sweep.
 - The calibration table maps L to the extracted delay at tt and 25 and 125 C, and the cells dlyr_s, dlyr_m and dlyr_l are picked from it.
 - The ff margin of a bundled stage has to carry the -16% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
