@@ -88,4 +88,4 @@ A Tcl test that fails and stays in is listed in `tests/misses` with its reason. 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 2a7b25b, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 168 s: 15 s in the Tcl tests, 133 s in `make sizing`, 3 s building the cells and 17 s in `signoff run`. `make sizing` must stay under 3 minutes on two cores. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s.
+A whole run of `.ci/run` on a clean clone of commit 55c851a, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 271 s: 95 s in the Tcl tests, 131 s in `make sizing`, 5 s building the cells and 40 s in `signoff run` with its four planted faults. `make sizing` must stay under 3 minutes on two cores. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s.

@@ -233,7 +233,7 @@ Magic's rules keep a contact 0.055 um from a low-threshold gate even inside a st
 
 ### Results after extraction
 
-signoff extracts the layout with Magic and runs the dlyr bench (benches/dlyr.spice) on it at the specification's three corners: A is held low for 20 ns before each measured rise, Y drives 10 fF, and the levels are read at fixed times just before A moves. The figures below come from `make signoff` on the commit that adds this section, in the working tree before commit.
+signoff extracts the layout with Magic and runs the dlyr bench (benches/dlyr.spice) on it at the specification's three corners: A is held low for 20 ns before each measured rise, Y drives 10 fF, and the levels are read at fixed times just before A moves. The figures below come from `make signoff` on commit 55c851a.
 
 | Corner | Rise (ns) | Fall (ns) | Fall / rise | Low (mV) | High (mV) | After 1 ns low |
 |---|---|---|---|---|---|---|
