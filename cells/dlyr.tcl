@@ -8,9 +8,6 @@ at12t::register at12t_dlyr_m {at12t::dlyr 5.025 at12t_dlyr_m}
 namespace eval at12t::dlyr {
     # Mn2 is drawn in at most two rows of this many segments
     variable row_segments 2
-
-    # schematic text of each cell drawn in this run, written with its views
-    variable schematics [dict create]
 }
 
 # Check a length and return it on the grid; draws nothing
@@ -65,7 +62,7 @@ proc at12t::dlyr {length {name ""}} {
         set name [dlyr::default_name $length]
     }
     dlyr::draw $length $name
-    dict set dlyr::schematics $name [dlyr::schematic $length $name]
+    dict set at12t::schematics $name [dlyr::schematic $length $name]
     return $name
 }
 

@@ -53,6 +53,9 @@ namespace eval at12t {
 
     # erasures that wait until the drawing is flattened, as {layer box}
     variable trims {}
+
+    # schematic text of each cell whose generator writes one
+    variable schematics [dict create]
 }
 
 # Numbers and grid
@@ -348,7 +351,7 @@ proc at12t::device {kind x y w l args} {
     set x [format %.4f [expr {double($x)}]]
     set y [ongrid $y "device y"]
 
-    # contact 0.05 um from the gate, enclosed 0.04 um along the channel and
+    # contact gap um from the gate, enclosed 0.04 um along the channel and
     # 0.06 um across it, in diffusion of the device's full width
     set contact [dict create gate_to_diffcont [expr {$gap + 0.085}] \
         diff_surround 0.04 diff_overlap_cont 0.02 \
@@ -473,11 +476,12 @@ proc at12t::write_views {gdsdir lefdir} {
     gds write [file join $gdsdir $cell.gds]
 
     # a generator that writes its own schematic leaves it beside the GDS
-    if {[info exists dlyr::schematics] && [dict exists $dlyr::schematics $cell]} {
+    variable schematics
+    if {[dict exists $schematics $cell]} {
         set folder [file join [file dirname $gdsdir] schematics]
         file mkdir $folder
         set out [open [file join $folder $cell.spice] w]
-        puts -nonewline $out [dict get $dlyr::schematics $cell]
+        puts -nonewline $out [dict get $schematics $cell]
         close $out
     }
     set lef [file join $lefdir $cell.lef]

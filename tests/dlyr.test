@@ -99,7 +99,7 @@ tcltest::test dlyr-odd-segment {a segment of an odd number of grid steps is draw
 
 tcltest::test dlyr-grid-down {a length 2.1 nm past the grid rounds down to it} -body {
     set name [at12t::dlyr 5.0271]
-    list $name [lindex [split [dict get $at12t::dlyr::schematics $name] \n] 1]
+    list $name [lindex [split [dict get $at12t::schematics $name] \n] 1]
 } -result {at12t_dlyr_5p025 {* Mn2 L = 5.025 um in 4 segments: 1.260, 1.255, 1.255, 1.255 um}}
 
 tcltest::test dlyr-grid-up {a length 2.6 nm past the grid rounds up to the next step} -body {
@@ -110,7 +110,7 @@ tcltest::test dlyr-grid-up {a length 2.6 nm past the grid rounds up to the next 
 
 tcltest::test dlyr-schematic {the schematic names its generator and matches the template} -body {
     at12t::dlyr 5.025 at12t_dlyr_ts
-    set text [dict get $at12t::dlyr::schematics at12t_dlyr_ts]
+    set text [dict get $at12t::schematics at12t_dlyr_ts]
     list [string match "* at12t_dlyr_ts schematic, written by cells/dlyr.tcl*" $text] \
         [expr {[string first [at12t::dlyr::netlist 5.025 -name at12t_dlyr_ts] $text] > 0}]
 } -result {1 1}
