@@ -69,6 +69,8 @@ Nothing that the build writes goes over a committed file. After a change to a ge
 
 A Tcl test that fails and stays in is listed in `tests/misses` with its reason. Its failure is reported and does not fail the run, and a listed test that passes, or a name that no test has, fails it.
 
+Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`) and then the reason. A line without a reason, a name listed twice or a missing misses file fails the run, as does an error while a test file is read. You can run the runner on another folder with `tclsh tests/all.tcl --dir FOLDER --misses FILE --out FILE`, which `tests/misses_runner.test` does to test the runner itself.
+
 ## Required tools
 
 | Tool | Used for |
