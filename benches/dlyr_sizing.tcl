@@ -24,16 +24,17 @@ namespace eval dlyr_sizing {
     # switches in about 60 ps, and ngspice's error control lets a 20 ps
     # step read a 22-stage chain 1.5% slow, hence the shorter step.
     variable stages {22 42}
-    variable chain_stop 6.5e-9
     variable chain_step 5e-12
 
     # Mn2 lengths of the sweep (um); the longest is the longest drawable
     variable lengths {0.15 0.6 1 1.5 2.5 3.5 4.5 5.5 7 8.5 10}
 
+    # Each chain runs about a third longer than its slowest 42 stages, and
+    # its last stage must have settled at the end
     variable corners {
-        tt {section tt vdd 1.8 temps {25 125}}
-        ss {section ss vdd 1.6 temps {100 -40}}
-        ff {section ff vdd 1.95 temps {-40}}
+        tt {section tt vdd 1.8 temps {25 125} chain_stop 4e-9}
+        ss {section ss vdd 1.6 temps {100 -40} chain_stop 6e-9}
+        ff {section ff vdd 1.95 temps {-40} chain_stop 3e-9}
     }
     variable track_temps {-40 0 25 50 75 100 125}
     variable reference {tt 25}
@@ -174,7 +175,7 @@ proc dlyr_sizing::chain_deck {corner nand4} {
     variable ramp
     variable start
     variable chain_step
-    variable chain_stop
+    set chain_stop [dict get $corner chain_stop]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
     set lines [header "at12t nand4_1 chain, corner [dict get $corner section]" $corner]
@@ -512,11 +513,10 @@ proc dlyr_sizing::main {arguments} {
     say "writing decks in $out"
 
     # Sweeps and chains
+    # Start the reference chain first, because its seven temperatures make
+    # it the longest deck, then each corner's sweep before its chain
     set runs {}
-    set decks {}
-    foreach name [dict keys $corners] {
-        dict set decks chain_$name {}
-    }
+    set decks [dict create chain_[lindex $reference 0] {}]
     dict for {name corner} $corners {
         set cells [lmap length $sweep {list L[string map {. p} $length] $length}]
         set deck [cell_deck $corner $cells $override]

@@ -71,18 +71,17 @@ proc at12t::dlyr {length {name ""}} {
 namespace eval at12t::dlyr {
     # row heights (um): Mn2's two rows in the p-well half, and two rows of
     # reset devices in the n-well half. Every low-threshold device keeps
-    # its implant 0.19 um from the VGND edge, so that a flipped neighbour's
-    # lies 0.38 um away, and row B then needs the n-well edge raised by
-    # 0.07 um over the string.
-    variable row_a 0.695
-    variable row_b 1.615
+    # its implant 0.19 um from the cell's edge, so that a flipped
+    # neighbour's lies 0.38 um away. Row A then starts 0.37 um above VGND,
+    # and row B ends 0.35 um below the template's n-well edge.
+    variable row_a 0.675
+    variable row_b 1.555
     variable reset_low 2.81
     variable reset_high 3.50
-    variable well_raise 0.07
 
     # horizontal poly straps over the string: Mn2's gates (VPWR) and the
     # resets' gates (A)
-    variable strap_vpwr {2.015 2.165}
+    variable strap_vpwr {1.955 2.105}
     variable strap_a {2.375 2.525}
 
     # least pitch of Mn2's contacts, so that a reset fits above each one
@@ -226,8 +225,8 @@ proc at12t::dlyr::draw_string {plan x_vpwr} {
     foreach gate_a [dict get $plan gates_a] {
         lassign $gate_a left_a right_a
         lassign [lindex $gates_b $index] left_b right_b
-        at12t::rect poly [expr {max($left_a, $left_b)}] [expr {$row_a + 0.325}] \
-            [expr {min($right_a, $right_b)}] [expr {$row_b - 0.325}]
+        at12t::rect poly [expr {max($left_a, $left_b)}] [expr {$row_a + $w / 2.0}] \
+            [expr {min($right_a, $right_b)}] [expr {$row_b - $w / 2.0}]
         incr index
     }
 
@@ -309,10 +308,9 @@ proc at12t::dlyr::draw {length name} {
     variable strap_a
     set lengths [segments $length]
 
-    # plan the string, then the fixed devices to its right
-    # row B stands 0.34 um clear of a neighbour's n-well, which reaches
-    # 0.19 um into this cell at the template's edge height
-    set plan [plan_string 0.55 $lengths]
+    # plan the string, then the fixed devices to its right; the string's
+    # implant starts 0.19 um from the left edge, as it does above VGND
+    set plan [plan_string 0.495 $lengths]
     set x_a [dict get $plan x_a]
     set x_b [dict get $plan x_b]
     set last [expr {max([lindex $x_a end], [lindex $x_b end])}]
@@ -329,16 +327,6 @@ proc at12t::dlyr::draw {length name} {
     set sites [expr {int(ceil($right / $at12t::site_width - 1e-6))}]
 
     at12t::begin $name $sites {A Y VPWR VGND VPB VNB}
-
-    # raise the n-well edge over the string, clear of row B by 0.34 um
-    variable well_raise
-    set well $at12t::well_edge
-    set raised [snap [expr {$well + $well_raise}]]
-    set x_well [snap [expr {$last + 0.5}]]
-    at12t::box [expr {-$at12t::well_overhang}] $well $x_well $raised
-    erase nwell
-    at12t::rect pwell 0 $well $x_well $raised
-
     draw_string $plan $x_vpwr
     lassign [draw_resets $plan] resets reset_gates
 

@@ -13,21 +13,30 @@ generator was built, and a review of its layout worked lengths from 0.15 to
 two routed OpenROAD blocks of delay cells, and found no fault in the
 layout. Its two other findings, five pending rows of dlyr_m that no longer
 failed and a Tcl test that cannot pass, came from a copy taken before the
-rows were removed and the test was listed in tests/misses. Each row gives a case that breaks the
-architecture as it stood, how severe it is, what was changed, and the test or
-run that covers it. Where that test does not exist yet, the row names the
-issue that builds it, and signoff/pending holds a ``library:review:N`` row
-until it does. Rows 1 to 24 hold every case of the architecture's own design
-review, which has none that this table lacks.
+rows were removed and the test was listed in tests/misses. Rows 31 to 35
+come from a review of the delay cell repair, the calibration and the core
+cells, and rows 36 to 40 from a review of the delay cell's second sizing
+round, both held before those issues were filed. Each row gives a case that
+breaks the architecture as it stood, how severe it is, what was changed, and
+the test or run that covers it. Where that test does not exist yet, the row
+names the issue that builds it, and signoff/pending holds a
+``library:review:N`` row until it does. Rows 1 to 24 and 31 to 40 hold every
+case of the architecture's own design review, which has none that this table
+lacks.
 
 Issues are named by their titles: *Row template* (row template and the central
 row cells through signoff in CI), *Template repair* (implants past the rails,
 the kit's widths and a sized buf_2 input stage), *Delay cell circuit* (sizing
 across corners, temperature and low time), *Delay generator* (``dlyr L`` and
-at12t_dlyr_m through signoff), *Characterisation* (Liberty and Verilog for the
-central cells), *Routed block* (the central cells and fill in an OpenROAD
-block) and *Stage bench* (margin of the routed stage and the dont_touch
-fault).
+at12t_dlyr_m through signoff), *Delay cell repair* (the template's n-well
+edge, extraction with wire resistance, and a generator that refuses what it
+cannot draw), *Characterisation* (Liberty and Verilog for the central
+cells), *Routed block* (the central cells and fill in an OpenROAD block),
+*Stage bench* (margin of the routed stage and the dont_touch fault),
+*Second sizing round* (input load, leakage, joint overshoot, and tracking
+against extracted chains), *Calibration* (the calibration table and the
+delay cells at12t_dlyr_s and at12t_dlyr_l) and *Core cells* (inv_4, buf_8
+and tiehilo, and the routed stage grown to use every core cell).
 
 .. list-table::
    :header-rows: 1
@@ -400,3 +409,89 @@ fault).
        segments of 5.025 um (1.255 um three times and 1.260 um) and of
        0.155 um are drawn at their own lengths. The review found the same
        for 1.875 and 2.495 um segments.
+   * - 32
+     - The routed check needs every row cell in the block. If the
+       calibration registered at12t_dlyr_s and at12t_dlyr_l without placing
+       them in the stage, the routed check would fail between the
+       calibration and the core cells.
+     - high
+     - *Calibration* places both cells in the stage between ports of their
+       own, and *Core cells* starts after it.
+     - Not built yet: the routed check after *Calibration* lands.
+   * - 33
+     - Interpolation cannot meet 1% across a change of segment count. With
+       wire resistance, 0.295 to 0.300 um stepped the delay from 0.537 to
+       0.573 ns (+6.7% at tt, +7.1% at ss), and the steps at 0.45 and
+       0.6 um were +6.1% and +5.4%, so a target in such an interval misses
+       by about half the step.
+     - medium
+     - The 1% holds within one segment count. The table lists every step
+       interval with its size, and the lookup refuses a target inside one.
+     - Not built yet: the table's interval check and the lookup's step
+       refusal, with *Calibration*.
+   * - 35
+     - A minimum low pulse width on A fails the arcs check on a correct
+       cell. arcs wants a cell disturbed 30% short of a stated width, and
+       with a reset on every joint the next delay moved -0.08% after 1 ns
+       low, so nothing is disturbed.
+     - medium
+     - The least low time is stated in the delay cell's guide and judged by
+       the recovery rows. Liberty carries min_pulse_width_low on A only
+       where the arcs check can judge it as stated.
+     - The dlyr_m_recovery row at three corners. Not built yet: the
+       Liberty of the delay cell, with *Characterisation*.
+   * - 36
+     - Splitting Mn2's segments is no fidelity test. Each segment of
+       dlyr_m split into 1, 2, 4 and 8 series devices gave 1.999, 2.118,
+       2.357 and 2.854 ns at tt, because each shorter device falls into a
+       shorter length bin with a higher threshold, and an eight-way split
+       of 0.63 um segments found no model bin.
+     - high
+     - Mn2 keeps four segments. The model's uncertainty is measured with
+       BSIM4's transient non-quasi-static mode on Mn2 (1.982 against
+       2.000 ns and a joint peak of 2.16 against 2.33 V at tt in a planning
+       run).
+     - Not built yet: the non-quasi-static check of the sizing study, with
+       *Second sizing round*.
+   * - 37
+     - A fixed leakage bound fails the long cells, and the transient shunt
+       hides leakage. With resets at 0.18 um, A-high leakage was 69, 100
+       and 163 pW for 4, 8 and 16 segments, and rshunt = 1e12 ohm read 299
+       to 880 pW on the same cells.
+     - high
+     - The bound scales with a dlygate4sd3_1 chain of equal delay, and
+       leakage is measured at the operating point with the shunt raised to
+       1e30 ohm.
+     - Not built yet: the leakage figure of the sizing study, with *Second
+       sizing round*.
+   * - 38
+     - The input-load target and fall over rise leave a narrow window. With
+       the adjuster and the resets buffered, Mp6 and Mn6 at 1.5 um on A gave
+       5.3 to 6.3 fF, and at 0.75 and 0.65 um 3.4 to 4.0 fF with fall over
+       rise 0.323 at 0.15 um (ff, -40 C).
+     - medium
+     - Fall over rise is held over the calibrated span (a rise of 0.9 ns
+       and more) and reported at 0.15 um.
+     - Not built yet: the sizing bench's limits table, with *Second sizing
+       round*.
+   * - 39
+     - Short segments put count steps inside the calibrated span. With
+       segments of at most 0.63 um the count changes every 0.63 um, with
+       steps of +4.5%, +4.2% and +4.0% at 3.78, 4.405 and 5.04 um, and a
+       quarter of 2 to 4 ns fell in refused steps.
+     - high
+     - No new segment rule. Mn2 keeps four segments over the calibrated
+       span.
+     - The segment rule's tests in tests/dlyr_sizing.test and
+       tests/dlyr.test (four segments from 0.6 to 10 um). Not built yet:
+       the calibration table's step list, with *Calibration*.
+   * - 40
+     - The sizing bench cannot stay under 3 minutes on extracted chains. A
+       deck of 43 extracted nand4_1 over seven temperatures took 97 s on one
+       core against about 70 s for the schematic chain, a projection of
+       about 230 s before wire resistance.
+     - medium
+     - ``make sizing`` gets 4 minutes. One-off studies run outside CI under
+       a target of their own, and each figure names its run.
+     - Not built yet: the timed CI run with the extracted chains, with
+       *Second sizing round*.

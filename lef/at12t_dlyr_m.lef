@@ -41,9 +41,9 @@ MACRO at12t_dlyr_m
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 13.340 4.165 ;
-        RECT 0.885 2.580 1.055 3.995 ;
-        RECT 2.420 2.580 2.590 3.995 ;
-        RECT 3.960 2.580 4.130 3.995 ;
+        RECT 0.830 2.580 1.000 3.995 ;
+        RECT 2.365 2.580 2.535 3.995 ;
+        RECT 3.905 2.580 4.075 3.995 ;
         RECT 4.845 2.580 5.015 3.995 ;
         RECT 5.785 2.580 5.955 3.995 ;
         RECT 6.645 2.580 6.815 3.995 ;
@@ -51,11 +51,11 @@ MACRO at12t_dlyr_m
         RECT 10.765 2.580 10.935 3.995 ;
         RECT 11.705 2.500 11.875 3.995 ;
         RECT 12.545 2.500 12.715 3.995 ;
-        RECT 3.910 1.915 4.240 2.085 ;
+        RECT 3.855 1.915 4.185 2.085 ;
       LAYER met1 ;
         RECT 0.000 3.840 13.340 4.320 ;
-        RECT 3.960 2.115 4.190 3.840 ;
-        RECT 3.930 1.885 4.220 2.115 ;
+        RECT 3.905 2.115 4.135 3.840 ;
+        RECT 3.875 1.885 4.165 2.115 ;
     END
   END VPWR
   PIN VGND
@@ -77,8 +77,7 @@ MACRO at12t_dlyr_m
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.280 13.530 4.270 ;
-        RECT 4.125 2.210 13.530 2.280 ;
+        RECT -0.190 2.210 13.530 4.270 ;
     END
   END VPB
   PIN VNB
@@ -86,29 +85,28 @@ MACRO at12t_dlyr_m
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 2.210 4.125 2.280 ;
         RECT 0.000 0.000 13.340 2.210 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 2.000 3.270 2.170 3.730 ;
-        RECT 3.540 3.270 3.710 3.730 ;
-        RECT 0.465 0.350 0.635 3.040 ;
-        RECT 2.000 1.270 2.170 3.040 ;
-        RECT 3.540 1.700 3.710 3.040 ;
+        RECT 1.945 3.270 2.115 3.730 ;
+        RECT 3.485 3.270 3.655 3.730 ;
+        RECT 0.410 0.350 0.580 3.040 ;
+        RECT 1.945 1.230 2.115 3.040 ;
+        RECT 3.485 1.640 3.655 3.040 ;
         RECT 5.265 2.285 5.435 3.620 ;
         RECT 6.215 2.580 6.385 3.620 ;
         RECT 7.585 2.285 7.755 3.620 ;
         RECT 8.005 2.580 8.175 3.620 ;
         RECT 8.425 2.285 8.595 3.620 ;
         RECT 5.265 2.115 6.815 2.285 ;
-        RECT 4.845 1.700 5.015 1.890 ;
-        RECT 3.540 1.530 5.015 1.700 ;
-        RECT 3.540 1.270 3.710 1.530 ;
-        RECT 2.000 0.350 2.170 1.040 ;
-        RECT 3.540 0.350 3.710 1.040 ;
-        RECT 4.845 0.850 5.015 1.530 ;
+        RECT 4.845 1.640 5.015 1.890 ;
+        RECT 3.485 1.470 5.015 1.640 ;
+        RECT 3.485 1.230 3.655 1.470 ;
+        RECT 1.945 0.350 2.115 1.000 ;
+        RECT 3.485 0.350 3.655 1.000 ;
+        RECT 4.845 0.850 5.015 1.470 ;
         RECT 5.785 0.350 5.955 2.115 ;
         RECT 6.645 1.670 6.815 2.115 ;
         RECT 7.585 2.115 8.885 2.285 ;
@@ -126,20 +124,20 @@ MACRO at12t_dlyr_m
         RECT 9.495 0.350 9.665 1.890 ;
         RECT 12.545 0.280 12.715 1.820 ;
       LAYER met1 ;
-        RECT 1.970 0.550 2.200 3.645 ;
-        RECT 3.510 0.810 3.740 3.645 ;
+        RECT 1.915 0.530 2.145 3.645 ;
+        RECT 3.455 0.790 3.685 3.645 ;
         RECT 6.155 2.860 8.235 3.090 ;
         RECT 9.005 2.860 12.355 3.090 ;
         RECT 10.735 2.055 10.965 2.860 ;
-        RECT 6.185 0.810 6.415 0.840 ;
-        RECT 3.510 0.580 6.415 0.810 ;
-        RECT 3.510 0.550 3.740 0.580 ;
-        RECT 6.185 0.550 6.415 0.580 ;
-        RECT 9.465 0.810 9.695 0.840 ;
-        RECT 12.515 0.810 12.745 0.840 ;
-        RECT 9.465 0.580 12.745 0.810 ;
-        RECT 9.465 0.550 9.695 0.580 ;
-        RECT 12.515 0.550 12.745 0.580 ;
+        RECT 6.185 0.790 6.415 0.820 ;
+        RECT 3.455 0.560 6.415 0.790 ;
+        RECT 3.455 0.530 3.685 0.560 ;
+        RECT 6.185 0.530 6.415 0.560 ;
+        RECT 9.465 0.790 9.695 0.820 ;
+        RECT 12.515 0.790 12.745 0.820 ;
+        RECT 9.465 0.560 12.745 0.790 ;
+        RECT 9.465 0.530 9.695 0.560 ;
+        RECT 12.515 0.530 12.745 0.560 ;
   END
 END at12t_dlyr_m
 END LIBRARY

@@ -20,7 +20,7 @@ namespace eval at12t::dlyr {
     }
 
     # Mn2, the resistor, and the reset devices on its joints
-    variable resistor {model nfet_01v8_lvt w 0.65}
+    variable resistor {model nfet_01v8_lvt w 0.61}
     variable reset {model pfet_01v8 w 0.42 l 0.15}
 
     # Segment rule. Mn2 keeps one segment count from segment_count x
