@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells views test tcltest sizing signoff nand4-word compare clean
+.PHONY: all cells dlyr views test tcltest sizing signoff nand4-word compare clean
 
 all: cells
 
@@ -25,6 +25,20 @@ cells:
 	  if [ $$status -ne 0 ]; then tail -n 30 build/cells/$$cell.log; echo "cells: $$cell failed (exit $$status)"; exit 1; fi; \
 	done; \
 	echo "stage cells: $$(( $$(date +%s) - start )) s"
+
+# a delay cell of the user's own length, in build/dlyr/NAME/ and never in
+# build/gds or build/lef, which the check rebuilt reads. L and NAME pass
+# through the environment, so that quotes in them reach the generator's check.
+dlyr: export DLYR_LENGTH = $(L)
+dlyr: export DLYR_NAME = $(NAME)
+dlyr:
+	@mkdir -p build/dlyr
+	@$(MAGIC) cells/build.tcl --dlyr "$$DLYR_LENGTH" --name "$$DLYR_NAME" > build/dlyr/build.log 2>&1; \
+	status=$$?; grep '^build' build/dlyr/build.log; \
+	if [ $$status -ne 0 ]; then \
+	  grep -m 1 -E '^(dlyr|at12t): ' build/dlyr/build.log || tail -n 30 build/dlyr/build.log; \
+	  echo "dlyr: no cell built (exit $$status); see build/dlyr/build.log"; exit 1; \
+	fi
 
 # committed copies of the built views
 views: cells

@@ -10,33 +10,49 @@ namespace eval at12t::dlyr {
     variable row_segments 2
 }
 
-# Check a length and return it on the grid; draws nothing
+# Check a length as typed and return it on the grid; draws nothing. The
+# limits are judged before rounding, so 0.1499 is refused rather than drawn
+# at 0.15 um.
 proc at12t::dlyr::length {length} {
     variable grid
     variable segment_min
     variable segment_count
     variable segment_max
     variable row_segments
-    if {[string trim $length] eq ""} {
+    set typed [string trim $length]
+    if {$typed eq ""} {
         error "dlyr: the length is empty"
     }
-    if {![string is double -strict $length]} {
+
+    # read decimal notation only, because Tcl takes 010 as octal and 0x10
+    # as hex; a decimal that overflows a double reads as Inf
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $typed]} {
+        if {[regexp -nocase {^[-+]?(inf(inity)?|nan)$} $typed]} {
+            error "dlyr: length '$typed' is not a finite number"
+        }
+        if {[string is double -strict $typed]} {
+            error "dlyr: length '$typed' is not a decimal number"
+        }
         error "dlyr: length '$length' is not a number"
     }
-    set steps [expr {round($length / $grid)}]
-    set rounded [format %.3f [expr {$steps * $grid}]]
-    if {$steps < round($segment_min / $grid)} {
-        error "dlyr: length $rounded um is below $segment_min um"
+    scan $typed %f value
+    if {abs($value) == Inf} {
+        error "dlyr: length '$typed' is not a finite number"
     }
-    set longest [expr {2 * $row_segments * round($segment_max / $grid)}]
+
+    # limits on the value as typed
+    if {$value < $segment_min} {
+        error "dlyr: length $typed um is below $segment_min um"
+    }
     if {$segment_count > 2 * $row_segments} {
         error "dlyr: $segment_count segments do not fit in two rows of $row_segments"
     }
-    if {$steps > $longest} {
+    set longest [expr {2 * $row_segments * $segment_max}]
+    if {$value > $longest} {
         error [format "dlyr: length %s um does not fit in two rows; the longest is %.3f um" \
-            $rounded [expr {$longest * $grid}]]
+            $typed $longest]
     }
-    return $rounded
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # Return the default cell name for a length: at12t_dlyr_5p025
@@ -61,6 +77,23 @@ proc at12t::dlyr {length {name ""}} {
     if {$name eq ""} {
         set name [dlyr::default_name $length]
     }
+
+    # refuse a name before anything is drawn
+    if {![regexp {^at12t_[a-z0-9_]+$} $name]} {
+        error "dlyr: cell name '$name' must start with at12t_ and use lower case, digits and _"
+    }
+    if {$name in [at12t::known_cells] && $name ne $at12t::building} {
+        error "dlyr: $name is a library cell, which only the library's build draws; give the delay cell another name"
+    }
+
+    # Magic keeps the first layout of a name and would widen it with the
+    # second drawing, so a name is drawn once in a session. Note that
+    # cellname list exists returns the name itself, not 1, for a cell it holds.
+    set held [expr {[cellname list exists $name] ne "0" || [cellname list exists ${name}_draw] ne "0"}]
+    if {$held || $name in $at12t::drawn} {
+        error "dlyr: $name is already drawn in this Magic session; give the delay cell another name or draw it in a new run"
+    }
+
     dlyr::draw $length $name
     dict set at12t::schematics $name [dlyr::schematic $length $name]
     return $name

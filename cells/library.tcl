@@ -7,12 +7,24 @@ foreach generator [lsort [glob [file join $at12t_root cells *.tcl]]] {
 }
 unset generator
 
-# Build one registered cell and write its GDS and LEF
-proc at12t::build {name gdsdir lefdir} {
+# Draw one registered cell. Only here may a generator take a library
+# cell's name, so the name is marked while its generator runs.
+proc at12t::generate {name} {
     variable generators
+    variable building
     if {![dict exists $generators $name]} {
         error "at12t: unknown cell '$name', known cells are [known_cells]"
     }
-    {*}[dict get $generators $name]
-    write_views $gdsdir $lefdir
+    set building $name
+    try {
+        {*}[dict get $generators $name]
+    } finally {
+        set building ""
+    }
+}
+
+# Build one registered cell and write its GDS, LEF and any schematic
+proc at12t::build {name gdsdir lefdir {schematicdir ""}} {
+    generate $name
+    write_views $gdsdir $lefdir $schematicdir
 }

@@ -43,6 +43,11 @@ namespace eval at12t {
     # cell registry: name -> generator procedure
     variable generators [dict create]
 
+    # registered cell that the build is drawing now, and every cell begun
+    # in this Magic session
+    variable building ""
+    variable drawn {}
+
     # cell being drawn
     variable cell ""
     variable width 0
@@ -179,6 +184,8 @@ proc at12t::begin {name sites port_order} {
         error "at12t: site count for $name must be a positive whole number, got '$sites'"
     }
     set cell $name
+    variable drawn
+    lappend drawn $name
     set width [format %.3f [expr {$sites * $site_width}]]
     whole_sites $width
     if {[llength $port_order] == 0 || [llength [lsort -unique $port_order]] != [llength $port_order]} {
@@ -469,16 +476,20 @@ proc at12t::finish {{lefclass CORE}} {
     return $cell
 }
 
-proc at12t::write_views {gdsdir lefdir} {
+proc at12t::write_views {gdsdir lefdir {schematicdir ""}} {
     variable cell
     file mkdir $gdsdir $lefdir
     load $cell
     gds write [file join $gdsdir $cell.gds]
 
-    # a generator that writes its own schematic leaves it beside the GDS
+    # a generator that writes its own schematic leaves it in schematicdir,
+    # by default in schematics beside the GDS folder
     variable schematics
     if {[dict exists $schematics $cell]} {
-        set folder [file join [file dirname $gdsdir] schematics]
+        set folder $schematicdir
+        if {$folder eq ""} {
+            set folder [file join [file dirname $gdsdir] schematics]
+        }
         file mkdir $folder
         set out [open [file join $folder $cell.spice] w]
         puts -nonewline $out [dict get $schematics $cell]

@@ -33,6 +33,14 @@ proc dlyr_test::drawn {name} {
     return [list [lsort -real $segments] $resets]
 }
 
+# Return a file's text
+proc dlyr_test::read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # Refused lengths draw nothing
 
 tcltest::test dlyr-short {0.145 um is refused and nothing is drawn} -body {
@@ -54,6 +62,105 @@ tcltest::test dlyr-too-long {one grid step past the longest length is refused} -
     set code [catch {at12t::dlyr 10.005 at12t_dlyr_tlong} message]
     list $code $message [cellname list exists at12t_dlyr_tlong_draw]
 } -result {1 {dlyr: length 10.005 um does not fit in two rows; the longest is 10.000 um} 0}
+
+# Lengths are judged as typed, before they are rounded to the grid
+foreach {label length message} {
+    below     0.1499 {dlyr: length 0.1499 um is below 0.15 um}
+    milli     1e-3   {dlyr: length 1e-3 um is below 0.15 um}
+    negative  -1     {dlyr: length -1 um is below 0.15 um}
+    past      10.001 {dlyr: length 10.001 um does not fit in two rows; the longest is 10.000 um}
+    inf       Inf    {dlyr: length 'Inf' is not a finite number}
+    minus-inf -Inf   {dlyr: length '-Inf' is not a finite number}
+    nan       NaN    {dlyr: length 'NaN' is not a finite number}
+    overflow  1e400  {dlyr: length '1e400' is not a finite number}
+    hex       0x10   {dlyr: length '0x10' is not a decimal number}
+} {
+    tcltest::test dlyr-typed-$label "length $length is refused as typed and nothing is drawn" -body {
+        set name at12t_dlyr_typed_[string map {- _} $label]
+        set code [catch {at12t::dlyr $length $name} message]
+        list $code $message [cellname list exists ${name}_draw] [cellname list exists $name]
+    } -result [list 1 $message 0 0]
+}
+
+tcltest::test dlyr-typed-leading-zero {a leading zero is read as decimal, not octal} -body {
+    list [at12t::dlyr::length 010] [at12t::dlyr::length 08] [at12t::dlyr::length 0.15]
+} -result {10.000 8.000 0.150}
+
+# Names are checked before anything is drawn
+foreach {label name message} {
+    prefix    dly_x        {dlyr: cell name 'dly_x' must start with at12t_ and use lower case, digits and _}
+    upper     at12t_Dly    {dlyr: cell name 'at12t_Dly' must start with at12t_ and use lower case, digits and _}
+    inv       at12t_inv_1  {dlyr: at12t_inv_1 is a library cell, which only the library's build draws; give the delay cell another name}
+    dlyr-m    at12t_dlyr_m {dlyr: at12t_dlyr_m is a library cell, which only the library's build draws; give the delay cell another name}
+} {
+    tcltest::test dlyr-name-$label "the name $name is refused and nothing is drawn" -body {
+        set code [catch {at12t::dlyr 3.0 $name} message]
+        list $code $message [cellname list exists ${name}_draw]
+    } -result [list 1 $message 0]
+}
+
+tcltest::test dlyr-repeat {a second draw of a name is refused and the first cell stays as drawn} -body {
+    at12t::dlyr 1.0 at12t_dlyr_trep
+    load at12t_dlyr_trep
+    set box [property FIXED_BBOX]
+    set code [catch {at12t::dlyr 3.0 at12t_dlyr_trep} message]
+    load at12t_dlyr_trep
+    list $code $message [expr {[property FIXED_BBOX] eq $box}] \
+        [lindex [split [dict get $at12t::schematics at12t_dlyr_trep] \n] 1] \
+        [dlyr_test::drawn at12t_dlyr_trep]
+} -result {1 {dlyr: at12t_dlyr_trep is already drawn in this Magic session; give the delay cell another name or draw it in a new run} 1 {* Mn2 L = 1.000 um in 4 segments: 0.250, 0.250, 0.250, 0.250 um} {{0.250 0.250 0.250 0.250} 5}}
+
+tcltest::test dlyr-repeat-begun {a name that another generator began is refused} -body {
+    at12t::begin at12t_dlyr_tbegun 3 {A Y VPWR VGND VPB VNB}
+    set code [catch {at12t::dlyr 1.0 at12t_dlyr_tbegun} message]
+    list $code $message
+} -result {1 {dlyr: at12t_dlyr_tbegun is already drawn in this Magic session; give the delay cell another name or draw it in a new run}}
+
+tcltest::test dlyr-repeat-held {a name that Magic already holds as a cell is refused} -body {
+    cellname create at12t_dlyr_theld
+    set code [catch {at12t::dlyr 1.0 at12t_dlyr_theld} message]
+    list $code $message [cellname list exists at12t_dlyr_theld_draw]
+} -result {1 {dlyr: at12t_dlyr_theld is already drawn in this Magic session; give the delay cell another name or draw it in a new run} 0}
+
+# The registry alone draws a library cell's name
+
+tcltest::test dlyr-registry-build {a registered delay cell is refused by name but built through at12t::build} -setup {
+    at12t::register at12t_dlyr_treg {at12t::dlyr 1.0 at12t_dlyr_treg}
+    set folder [file join $dlyr_test::scratch registry]
+    file delete -force $folder
+} -body {
+    set code [catch {at12t::dlyr 1.0 at12t_dlyr_treg} message]
+    at12t::build at12t_dlyr_treg $folder/gds $folder/lef $folder/schematics
+    list $code [string match "*is a library cell*" $message] $at12t::building \
+        [file exists $folder/gds/at12t_dlyr_treg.gds] [file exists $folder/lef/at12t_dlyr_treg.lef] \
+        [file exists $folder/schematics/at12t_dlyr_treg.spice]
+} -cleanup {
+    dict unset at12t::generators at12t_dlyr_treg
+} -result {1 1 {} 1 1 1}
+
+tcltest::test dlyr-registry-failed {the registry's mark is cleared when its generator fails} -setup {
+    at12t::register at12t_dlyr_tfail {at12t::dlyr abc at12t_dlyr_tfail}
+} -body {
+    set code [catch {at12t::build at12t_dlyr_tfail build/tests/gds build/tests/lef} message]
+    list $code $message $at12t::building [catch {at12t::dlyr 1.0 at12t_dlyr_m}]
+} -cleanup {
+    dict unset at12t::generators at12t_dlyr_tfail
+} -result {1 {dlyr: length 'abc' is not a number} {} 1}
+
+tcltest::test dlyr-registry-dlyr-m {the build draws at12t_dlyr_m in a run of its own, equal to the committed schematic} -setup {
+    set folder [file join $dlyr_test::scratch registry_m]
+    file delete -force $folder
+    set magicrc $env(PDK_ROOT)/$env(PDK)/libs.tech/magic/$env(PDK).magicrc
+} -body {
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cells/build.tcl --gds $folder/gds \
+        --lef $folder/lef --schematics $folder/schematics at12t_dlyr_m 2>@1} output]
+    set built [file join $folder schematics at12t_dlyr_m.spice]
+    set same 0
+    if {[file exists $built]} {
+        set same [expr {[dlyr_test::read_text $built] eq [dlyr_test::read_text schematics/at12t_dlyr_m.spice]}]
+    }
+    list $code [file exists $folder/gds/at12t_dlyr_m.gds] [file exists $folder/lef/at12t_dlyr_m.lef] $same
+} -result {0 1 1 1}
 
 # Drawn lengths and counts, read back from the extracted layout
 

@@ -197,7 +197,7 @@ tcltest::test build-script-no-cell {the build script fails when no cell is named
 # Every registered cell is drawn on a whole number of sites
 foreach name [at12t::known_cells] {
     tcltest::test width-$name "$name is a whole number of sites wide" -body {
-        {*}[dict get $at12t::generators $name]
+        at12t::generate $name
         lassign [property FIXED_BBOX] x1 y1 x2 y2
         list [expr {($x2 - $x1) % round($at12t::site_width / $at12t::grid)}] \
             [expr {($y2 - $y1) * $at12t::grid}]

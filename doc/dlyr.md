@@ -193,7 +193,7 @@ The corner ratio limit is the project's own, the tracking figure applied to the 
 
 ## Layout
 
-`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is rounded to the 0.005 um grid. A length that is empty, not a number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn. The default name carries the length (`at12t_dlyr_5p025`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/.
+`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is checked as typed, then rounded to the 0.005 um grid. A length that is empty, not a finite decimal number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn, and so is a name that is not a cell name, that of a library cell or one already drawn in the same Magic session. The default name carries the length (`at12t_dlyr_5p025`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/. `make dlyr L=3.2` draws a cell of your own length into a folder of its own, as the README describes under Delay cells of your own length.
 
 at12t_dlyr_m is the generator's cell at L = 5.025 um. The sizing study's tt delay after 20 ns low crosses 2.0 ns there, between 1.989 ns at 5.0 um and 2.010 ns at 5.05 um (`tclsh benches/dlyr_sizing.tcl --lengths "4.8 4.9 5.0 5.05 5.1" --study` on commit 2d7335e). The calibration table will replace this pick.
 
