@@ -2,8 +2,9 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] schematics dlyr.tcl]
 
-# dlyr_m at the length where the sizing study crosses 2.0 ns at tt
-at12t::register at12t_dlyr_m {at12t::dlyr 5.025 at12t_dlyr_m}
+# dlyr_m at the drawn length whose extracted rise at tt, with wire
+# resistance, lies nearest 2.0 ns
+at12t::register at12t_dlyr_m {at12t::dlyr 4.52 at12t_dlyr_m}
 
 namespace eval at12t::dlyr {
     # Mn2 is drawn in at most two rows of this many segments

@@ -1,5 +1,5 @@
 * at12t_dlyr_m schematic, written by cells/dlyr.tcl from the template schematics/dlyr.tcl
-* Mn2 L = 5.025 um in 4 segments: 1.260, 1.255, 1.255, 1.255 um
+* Mn2 L = 4.520 um in 4 segments: 1.130, 1.130, 1.130, 1.130 um
 * generated file: change the generator, then run make views
 
 .subckt at12t_dlyr_m A Y VPWR VGND VPB VNB
@@ -16,10 +16,10 @@ XMN6 N56 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.50 l=0.15
 XMP6 S3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.50 l=0.15
 XMPO Y S3 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 XMNO Y S3 VGND VNB sky130_fd_pr__nfet_01v8 w=1.00 l=0.15
-XMN2_1 N3 VPWR J1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.260
-XMN2_2 J1 VPWR J2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.255
-XMN2_3 J2 VPWR J3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.255
-XMN2_4 J3 VPWR N2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.255
+XMN2_1 N3 VPWR J1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.130
+XMN2_2 J1 VPWR J2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.130
+XMN2_3 J2 VPWR J3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.130
+XMN2_4 J3 VPWR N2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.61 l=1.130
 XMR0 N3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMR1 J1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMR2 J2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -27,7 +27,7 @@ proc dlyr_test::drawn {name} {
     set resets 0
     foreach line [split $text \n] {
         if {![regexp {^X\S+ .* (sky130_fd_pr__\S+) .*w=(\S+) l=(\S+)} $line -> model w l]} continue
-        if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $w == 0.65} {lappend segments [format %.3f $l]}
+        if {$model eq "sky130_fd_pr__nfet_01v8_lvt" && $w == [dict get $at12t::dlyr::resistor w]} {lappend segments [format %.3f $l]}
         if {$model eq "sky130_fd_pr__pfet_01v8" && $w == 0.42} {incr resets}
     }
     return [list [lsort -real $segments] $resets]
