@@ -57,11 +57,15 @@ and tiehilo, and the routed stage grown to use every core cell).
        span 0.9 to 4.2 ns. ``dlyr`` refuses a length below 0.15 um or one
        that is not a number, and the table lookup refuses a target outside
        the table.
-     - ``make sizing`` on commit 2c087e9: 0.416 ns at L = 0.15 um at tt at
-       schematic level, against 0.7 ns, and 4.599 ns at the longest length
-       (10 um). tests/dlyr.test refuses 0.145 um, an empty length, "abc"
-       and 10.005 um, and draws 0.15 and 10 um. Not built yet: the table
-       span test and the dlyr_s_delay row come with the calibration work.
+     - ``make sizing`` on commit df0b6fb: 0.418 ns at L = 0.15 um at tt at
+       schematic level, against 0.7 ns, and 4.663 ns at the longest length
+       (10 um). tests/dlyr.test refuses 0.145 and 0.1499 um, 1e-3, an
+       empty length, "abc", Inf, NaN, 1e400, 10.001 and 10.005 um, each
+       with the value as typed, and draws 0.15 and 10 um. Drawn and
+       extracted with wire resistance, the 0.15 um cell rises in 0.518 ns
+       and the 10 um cell in 4.973 ns at tt (``make dlyr`` and
+       ``signoff sim``, doc/dlyr.md). Not built yet: the table span test
+       and the dlyr_s_delay row come with *Calibration*.
    * - 2
      - ``remove_buffers`` deletes buf_2 and buf_8 from a hand-written netlist
        in this machine's OpenROAD (RSZ-0026), and ``repair_timing`` resizes
@@ -109,10 +113,10 @@ and tiehilo, and the routed stage grown to use every core cell).
      - high
      - The calibration table carries a 125 C column, and each pick is
        checked there before its layout is frozen.
-     - ``make sizing`` on commit 2c087e9 simulates the cells matched to the
+     - ``make sizing`` on commit df0b6fb simulates the cells matched to the
        22- and 42-stage chains from -40 to 125 C. From 25 to 125 C the
-       error stays within -0.6% and +4.4%, and at -40 C it is +9.2% and
-       +2.3%. Not built yet: the track rows on extracted cells, with the
+       error stays within -0.7% and +4.6%, and at -40 C it is +9.2% and
+       +2.2%. Not built yet: the track rows on extracted cells, with the
        matching study. Row 27 covers ss at -40 C.
    * - 7
      - The rising delay depends on how long A was low: 2.56 ns from a cold
@@ -123,10 +127,11 @@ and tiehilo, and the routed stage grown to use every core cell).
        while A is low (row 23). Every bench and the characteriser hold A
        low for 20 ns before a measured rise, and the datasheet gives the
        least low time.
-     - ``make sizing`` on commit 2c087e9 prints the signed change after
+     - ``make sizing`` on commit df0b6fb prints the signed change after
        1 ns and 0.3 ns low for every length and corner. After 1 ns the
-       worst was -1.07% (L = 0.15 um, ss). After 0.3 ns it was -4.75% at
-       10 um and ss, because long segments recharge slowly. The
+       worst was -1.06% (L = 0.15 um, ss). After 0.3 ns it was -2.78% at
+       10 um and ss, 100 C (-5.20% at ss, -40 C), because long segments
+       recharge slowly. The
        dlyr_m_recovery row is measured on the extracted at12t_dlyr_m at tt,
        ss and ff. Not built yet: the rows of dlyr_s and dlyr_l, which wait
        for their cells (see also row 13).
@@ -147,17 +152,17 @@ and tiehilo, and the routed stage grown to use every core cell).
      - Mn2 is drawn as a string of segments (a single long device is not a
        fair model, see the Long devices part of the measured facts) in at
        most two rows. From 0.6 to 10 um it is four segments of 0.15 to 2.5 um,
-       two rows of two, with W = 0.65 um. The template puts the n-well
-       edge at 2.21 um, which leaves 0.3 to 1.87 um for n diffusion, and
-       two rows of 0.65 um with 0.27 um between them take 1.57 um. The
+       two rows of two, with W = 0.61 um. The template puts the n-well
+       edge at 2.21 um, and low-threshold diffusion starts 0.37 um above
+       VGND (row 29), which leaves 0.37 to 1.87 um, and two rows of 0.61 um
+       with 0.27 um between them take 1.49 um. The
        spread study shifts every gate of Mn2 by 0.020 um (row 22) and reads
        the drawn lengths back from the extracted netlist.
      - The segment rule's tests in tests/dlyr_sizing.test (count, grid,
        refused lengths), and tests/dlyr.test, which extracts drawn cells and
        reads back the segment count, the reset count and the drawn lengths.
-       The rows sit at 0.37 to 1.02 um and 1.29 to 1.94 um, under an n-well
-       edge raised to 2.28 um over the string (row 29). Not built yet: the
-       spread study.
+       The rows sit at 0.37 to 0.98 um and 1.25 to 1.86 um, under the
+       template's n-well edge (row 29). Not built yet: the spread study.
    * - 10
      - The bench takes data at 10% of its final rail and OpenSTA at 50%, a
        gap of about 83 ps at tt, so no tolerance could catch a factor of 2
@@ -296,11 +301,11 @@ and tiehilo, and the routed stage grown to use every core cell).
      - medium
      - A reset sits on every joint of Mn2, and the settled start must lie
        within 1% of the delay after 20 ns low.
-     - ``make sizing`` on commit 2c087e9: the settled start lies within
-       +0.64% of the delay after 20 ns low at tt, at ss and 100 C and at ff,
+     - ``make sizing`` on commit df0b6fb: the settled start lies within
+       +0.66% of the delay after 20 ns low at tt, at ss and 100 C and at ff,
        and reaches +1.70% at ss, 1.6 V and -40 C, a miss listed in
        signoff/pending. dlyr_m_recovery is measured on the extracted
-       at12t_dlyr_m, -0.07% at tt. Not built yet: the arcs check on
+       at12t_dlyr_m, -0.09% at tt with wire resistance. Not built yet: the arcs check on
        extracted cells, with *Characterisation*.
    * - 24
      - The gencell generator cannot draw an uncontacted strip: an
@@ -345,8 +350,9 @@ and tiehilo, and the routed stage grown to use every core cell).
      - medium
      - Mn2 keeps four segments from 0.6 to 10 um, up to 2.5 um each. Four
        0.15 um segments gave 0.808 ns with the same 2 fF.
-     - ``make sizing`` on commit 2c087e9 sweeps from 0.6 um (0.574 ns at tt
-       on the schematic). Not built yet: the extracted calibration table
+     - ``make sizing`` on commit df0b6fb sweeps from 0.6 um (0.582 ns at tt
+       on the schematic, 0.720 ns drawn and extracted with wire resistance
+       in a ``make dlyr`` run). Not built yet: the extracted calibration table
        and its span test.
    * - 27
      - At ss, 1.6 V and -40 C, a corner that the PDK's cell libraries carry
@@ -360,7 +366,7 @@ and tiehilo, and the routed stage grown to use every core cell).
        runs ss at -40 C as well. The diodes Mp2 and Mp4 are the reference
        design's reduced-swing line, which the library keeps, so the
        headroom stays short.
-     - ``make sizing`` on commit 2c087e9: the 22-stage cell is 3.64 times
+     - ``make sizing`` on commit df0b6fb: the 22-stage cell is 3.65 times
        as slow as at tt against the chain's 1.47, and the settled start
        +1.70%. Both are listed misses in signoff/pending, and
        ``library:review:27`` stays open.
@@ -386,17 +392,23 @@ and tiehilo, and the routed stage grown to use every core cell).
        low-threshold device up to start at 0.37 um puts row B's top at
        1.94 um, 0.27 um from the template's n-well edge against 0.34 um for
        diff/tap.9, and a neighbour's n-well reaches 0.19 um into the cell.
+       The first fix raised the n-well edge to 2.28 um over the string,
+       which left a 0.07 um step in the n-well beside every delay cell,
+       against the template's one edge for every cell.
      - high
-     - The low-threshold devices start 0.37 um above VGND. Over Mn2's
-       string the n-well edge is raised by 0.07 um to 2.28 um, from the
-       cell's left edge to 0.5 um past the string, and the string starts
-       0.425 um from the left edge, 0.358 um from a neighbour's n-well
-       corner.
-     - signoff's drc and abutment checks on at12t_dlyr_m. The review of
-       the layout placed a template-built fill cell and the tap beside the
-       raised side in every flip, with dlyr cells of 0.15, 0.605, 5.025 and
-       10 um, and found them clean in both decks (scratch runs, not
-       committed). Not built yet: fill_1 and fill_2, with *Routed block*.
+     - The low-threshold devices start 0.37 um above VGND, and Mn2 is
+       0.61 um wide (*Delay cell repair*), so its rows sit at 0.37 to
+       0.98 um and 1.25 to 1.86 um under the template's straight n-well
+       edge at 2.21 um. The narrower Mn2 costs 0.6 to 1.8% of delay at one
+       length and no area (doc/dlyr.md, Departures from the template).
+     - signoff's drc and abutment checks on at12t_dlyr_m at 4.52 um, which
+       place it beside every row cell and the tap in every flip, and
+       tests/dlyr_well.test, which reads the written GDS of cells at 0.15,
+       0.6, 4.52 and 10 um and finds the n-well edge at 2.21 um across the
+       whole width and the low-threshold implant 0.19 um or more inside
+       the left and bottom edges. Fill cells draw the template's edge, so
+       they meet the delay cell as every other cell does; they come with
+       *Routed block*.
    * - 30
      - The gencell generator centres a device on its own origin, so it
        draws a gate of an odd number of 0.005 um grid steps one step long:
@@ -409,6 +421,23 @@ and tiehilo, and the routed stage grown to use every core cell).
        segments of 5.025 um (1.255 um three times and 1.260 um) and of
        0.155 um are drawn at their own lengths. The review found the same
        for 1.875 and 2.495 um segments.
+   * - 31
+     - Extra delay cells in build/ turn CI red. A user's cell left in
+       build/lef/ gave "6 files are committed and 7 built:
+       at12t_dlyr_3p200.lef" in the rebuilt check, and ``signoff extract``
+       refuses a cell that the configuration does not list.
+     - high
+     - ``make dlyr L=3.2`` draws a cell of the user's own length into
+       build/dlyr/NAME/ with its GDS, LEF and schematic, a generated scratch
+       configuration that lists it (with wire resistance) and a generated
+       copy of the dlyr bench. Nothing goes into build/gds, build/lef or
+       build/schematics, and the generator refuses a library cell's name.
+       Calibration and study cells follow the same rule.
+     - tests/dlyr_user.test builds at12t_dlyr_3p200 with ``make dlyr``,
+       finds the library's build folders unchanged, runs ``make cells`` and
+       ``signoff run --only rebuilt``, which passes with exactly the
+       committed files as items, then extracts and simulates the cell
+       through its generated configuration.
    * - 32
      - The routed check needs every row cell in the block. If the
        calibration registered at12t_dlyr_s and at12t_dlyr_l without placing
@@ -429,6 +458,22 @@ and tiehilo, and the routed stage grown to use every core cell).
        interval with its size, and the lookup refuses a target inside one.
      - Not built yet: the table's interval check and the lookup's step
        refusal, with *Calibration*.
+   * - 34
+     - The budget had no line for the sizing bench, and wire resistance
+       slows simulation. One dlyr_m transient at ss took 0.6 s with wire
+       resistance against 0.2 s without it at ngspice's own step, and 5 s
+       against 1 s at a forced 10 ps step, so five delay cells at three
+       corners and 49 points come to about 6.5 minutes on two cores at the
+       free step and about 30 minutes at 10 ps.
+     - medium
+     - The budget has a line for the sizing bench, whose chains now stop
+       about a third past their slowest stage at each corner. The
+       characteriser leaves the time step to ngspice and checks its tables
+       against the arcs check's 2 ps. A whole CI run is timed with wire
+       resistance.
+     - The CI run timed in the README with wire resistance, and
+       ``make sizing`` timed on two cores. Not built yet: the
+       characteriser's time step, with *Characterisation*.
    * - 35
      - A minimum low pulse width on A fails the arcs check on a correct
        cell. arcs wants a cell disturbed 30% short of a stated width, and

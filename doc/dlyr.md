@@ -24,7 +24,7 @@ Every device has L = 0.15 um except Mn2. Only Mn2 changes between delay cells.
 |---|---|---|---|---|---|
 | Mp1 | pfet_01v8 | 1.00 | 0.15 | S1, A, VPWR | restores S1 when A falls |
 | Mn3 | nfet_01v8_lvt | 2.00 | 0.15 | S1, S1, N3 | diode, sets the floor of S1 |
-| Mn2 | nfet_01v8_lvt | 0.65 | L, in segments | N3, VPWR, N2 | resistor that sets the delay |
+| Mn2 | nfet_01v8_lvt | 0.61 | L, in segments | N3, VPWR, N2 | resistor that sets the delay |
 | Mn1 | nfet_01v8 | 1.00 | 0.15 | N2, A, VGND | switch, starts the discharge of S1 |
 | Mr0 to MrN | pfet_01v8 | 0.42 | 0.15 | joint, A, VPWR | reset each end and joint of Mn2 while A is low |
 | Mp3 | pfet_01v8 | 2.00 | 0.15 | P23, S1, VPWR | charges S2 as S1 falls |
@@ -50,9 +50,9 @@ L is rounded to the 0.005 um grid. From 0.6 um up to the longest length, 10 um, 
 | 0.30 to 0.45 | 2 to 3 | 0.15 | 3 to 4 |
 | 0.60 to 10.0 | 4 | 0.15 to 2.5 | 5 |
 
-The layout draws the four segments as two rows of two in the p-well half of the row. Two rows of W = 0.65 um with the 0.27 um diffusion spacing between them take 1.57 um, the n diffusion room that the row template leaves from 0.3 to 1.87 um, so the gates of both rows must share their poly across the gap.
+The layout draws the four segments as two rows of two in the p-well half of the row. Two rows of W = 0.61 um with the 0.27 um diffusion spacing between them take 1.49 um, and the room for low-threshold diffusion runs from 0.37 um (0.19 um of implant clearance from VGND and 0.18 um of implant around the diffusion) to 1.87 um (0.34 um below the template's n-well edge), so the gates of both rows share their poly across the gap.
 
-The count starts at 0.6 um so that the shortest four-segment cell stays well below the 0.9 ns end of the calibrated span after extraction. In the design review's run (row 26 of the design review), six segments from 0.9 um gave a floor of 0.789 ns on the schematic and 1.059 ns with 2 fF added on S1 and on every joint, and the step from five to six segments (0.988 to 1.059 ns) held the 1 ns target of dlyr_s. Four 0.15 um segments gave 0.808 ns with the same 2 fF, on the sizing before Mn5 became lvt. Segments of up to 2.5 um are longer than the 2 um of the planning study's long-device runs, and the peak voltage on their joints has not been measured yet.
+The count starts at 0.6 um so that the shortest four-segment cell stays well below the 0.9 ns end of the calibrated span after extraction. In the design review's run (row 26 of the design review), six segments from 0.9 um gave a floor of 0.789 ns on the schematic and 1.059 ns with 2 fF added on S1 and on every joint, and the step from five to six segments (0.988 to 1.059 ns) held the 1 ns target of dlyr_s. Four 0.15 um segments gave 0.808 ns with the same 2 fF, on the sizing before Mn5 became lvt. Segments of up to 2.5 um are longer than the 2 um of the planning study's long-device runs. The sizing bench reports the peak voltage on their joints (see Sweep).
 
 ## Operation
 
@@ -76,7 +76,7 @@ With A high, S1 rests near the Mn3 floor and S2 one threshold below VPWR, so Mn4
 
 The conditions are tt at 25 and 125 C, ss at 1.6 V and 100 C, ff at 1.95 V and -40 C, and ss at 1.6 V and -40 C. The last is not among the specification's corners. It is run because the reduced-swing line has its least headroom there.
 
-The figures below come from `make sizing` on commit 2c087e9 (126 s).
+The figures below come from `make sizing` on commit df0b6fb, with Mn2 0.61 um wide (155 s on two cores). The chains run about a third longer than their slowest 42 stages at each corner (4, 6 and 3 ns at tt, ss and ff), and their last stage must have settled by then.
 
 ### Sweep
 
@@ -84,19 +84,21 @@ Rising delay after 20 ns low (ns), the worst falling over rising delay, and the 
 
 | L (um) | Segments | tt 25 C | tt 125 C | ss 100 C | ss -40 C | ff -40 C | Worst fall / rise | Settled start | After 1 ns low | After 0.3 ns low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | 1 | 0.416 | 0.346 | 0.713 | 3.628 | 0.276 | 0.299 | +0.64% (+1.70%) | -1.07% (-1.03%) | -1.77% (-1.62%) |
-| 0.6 | 4 | 0.574 | 0.516 | 1.005 | 3.909 | 0.368 | 0.222 | +0.47% (+1.59%) | -0.78% (-0.93%) | -1.17% (-1.35%) |
-| 1 | 4 | 0.673 | 0.630 | 1.167 | 4.064 | 0.428 | 0.192 | +0.41% (+1.54%) | -0.69% (-0.88%) | -0.99% (-1.26%) |
-| 1.5 | 4 | 0.794 | 0.776 | 1.376 | 4.248 | 0.499 | 0.164 | +0.34% (+1.48%) | -0.57% (-0.83%) | -0.82% (-1.16%) |
-| 2.5 | 4 | 1.081 | 1.120 | 1.863 | 4.702 | 0.669 | 0.123 | +0.25% (+1.35%) | -0.40% (-0.72%) | -0.56% (-0.97%) |
-| 3.5 | 4 | 1.414 | 1.520 | 2.419 | 5.236 | 0.871 | 0.094 | +0.17% (+1.23%) | -0.27% (-0.62%) | -0.39% (-0.82%) |
-| 4.5 | 4 | 1.787 | 1.960 | 3.034 | 5.841 | 1.100 | 0.075 | +0.12% (+1.13%) | -0.20% (-0.54%) | -0.30% (-0.71%) |
-| 5.5 | 4 | 2.202 | 2.440 | 3.712 | 6.516 | 1.357 | 0.060 | +0.10% (+1.04%) | -0.15% (-0.46%) | -0.26% (-0.65%) |
-| 7 | 4 | 2.903 | 3.244 | 4.848 | 7.655 | 1.791 | 0.046 | +0.08% (+0.93%) | -0.10% (-0.38%) | -0.32% (-1.18%) |
-| 8.5 | 4 | 3.694 | 4.162 | 6.144 | 8.926 | 2.275 | 0.036 | +0.06% (+0.84%) | -0.09% (-0.31%) | -1.26% (-3.41%) |
-| 10 | 4 | 4.599 | 5.242 | 7.636 | 10.332 | 2.813 | 0.029 | +0.06% (+0.77%) | -0.07% (-0.26%) | -4.75% (-6.24%) |
+| 0.15 | 1 | 0.418 | 0.348 | 0.716 | 3.632 | 0.277 | 0.298 | +0.66% (+1.70%) | -1.06% (-1.03%) | -1.75% (-1.61%) |
+| 0.6 | 4 | 0.582 | 0.525 | 1.022 | 3.928 | 0.373 | 0.220 | +0.51% (+1.59%) | -0.76% (-0.92%) | -1.14% (-1.34%) |
+| 1 | 4 | 0.684 | 0.643 | 1.190 | 4.087 | 0.433 | 0.189 | +0.43% (+1.53%) | -0.67% (-0.87%) | -0.98% (-1.24%) |
+| 1.5 | 4 | 0.809 | 0.793 | 1.406 | 4.279 | 0.506 | 0.162 | +0.35% (+1.47%) | -0.57% (-0.82%) | -0.80% (-1.15%) |
+| 2.5 | 4 | 1.101 | 1.143 | 1.903 | 4.747 | 0.680 | 0.121 | +0.25% (+1.35%) | -0.39% (-0.71%) | -0.55% (-0.96%) |
+| 3.5 | 4 | 1.439 | 1.548 | 2.469 | 5.294 | 0.884 | 0.093 | +0.17% (+1.23%) | -0.28% (-0.61%) | -0.39% (-0.80%) |
+| 4.5 | 4 | 1.816 | 1.993 | 3.094 | 5.908 | 1.114 | 0.074 | +0.12% (+1.13%) | -0.19% (-0.53%) | -0.30% (-0.69%) |
+| 5.5 | 4 | 2.236 | 2.481 | 3.788 | 6.593 | 1.371 | 0.060 | +0.09% (+1.04%) | -0.15% (-0.47%) | -0.25% (-0.62%) |
+| 7 | 4 | 2.946 | 3.299 | 4.952 | 7.746 | 1.807 | 0.045 | +0.08% (+0.93%) | -0.11% (-0.37%) | -0.26% (-0.81%) |
+| 8.5 | 4 | 3.748 | 4.234 | 6.276 | 9.035 | 2.294 | 0.036 | +0.07% (+0.84%) | -0.09% (-0.31%) | -0.54% (-2.51%) |
+| 10 | 4 | 4.663 | 5.326 | 7.792 | 10.461 | 2.837 | 0.029 | +0.06% (+0.77%) | -0.08% (-0.26%) | -2.78% (-5.20%) |
 
-The worst fall over rise is 0.299, at L = 0.15 um and tt, 125 C. The falling delay is 0.101 to 0.104 ns at tt, 0.134 to 0.137 ns at ss and 0.082 ns at ff. Y settled within 0.1 mV of each rail at every point. A 4.2 ns delay at tt needs about 9.3 um, four segments of 2.33 um. Note that long segments cost recovery after a very short low phase: at 10 um a 0.3 ns low phase shortens the next delay by 4.75% at ss.
+The worst fall over rise is 0.298, at L = 0.15 um and tt, 125 C. The falling delay is 0.101 to 0.104 ns at tt, 0.134 to 0.137 ns at ss and 0.081 to 0.082 ns at ff. Y settled within 0.1 mV of each rail at every point. A 4.2 ns delay at tt needs about 9.2 um on the schematic, four segments of 2.3 um. Note that long segments cost recovery after a very short low phase: at 10 um a 0.3 ns low phase shortens the next delay by 2.78% at ss, 100 C and by 5.20% at ss, -40 C.
+
+Against the first sizing, with Mn2 0.65 um wide (commit 2c087e9), the narrower Mn2 is 0.5 to 1.9% slower at one length, the floor at 0.15 um moves from 0.416 to 0.418 ns, and the ff/tt ratio of the matched cells from 0.616 and 0.617 to 0.614 and 0.613.
 
 The report also gives the highest voltage on any node of Mn2's string. The joints overshoot VPWR, in a scratch run at the rising edge of A, and the overshoot grows with the segment length.
 
@@ -104,12 +106,12 @@ The report also gives the highest voltage on any node of Mn2's string. The joint
 |---|---|---|---|
 | 0.15 | 0.15 | 1.89 | 2.04 (ff) |
 | 1.5 | 0.375 | 1.95 | 2.12 (ff) |
-| 3.5 | 0.875 | 2.19 | 2.35 (ff) |
-| 5.5 | 1.375 | 2.53 | 2.58 (ff) |
-| 8.5 | 2.125 | 2.74 | 2.92 (ff) |
-| 10 | 2.5 | 2.78 | 2.99 (ff) |
+| 3.5 | 0.875 | 2.18 | 2.35 (ff) |
+| 5.5 | 1.375 | 2.51 | 2.57 (ff) |
+| 8.5 | 2.125 | 2.74 | 2.89 (ff) |
+| 10 | 2.5 | 2.78 | 2.98 (ff) |
 
-These come from `make sizing` on commit 2a7b25b, which adds the column and leaves every other figure unchanged. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
+These come from the same run. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
 
 ### Chains
 
@@ -132,28 +134,28 @@ The datapath reference is a chain of at12t_nand4_1 schematics switching through 
 
 The bench interpolates the length that matches each chain at tt and 25 C, within the four-segment range, and simulates that cell at every condition. Tracking error is (cell - chain) / chain.
 
-| Condition | 22 stages, L = 3.630 um | 42 stages, L = 6.760 um |
+| Condition | 22 stages, L = 3.555 um | 42 stages, L = 6.680 um |
 |---|---|---|
-| tt, -40 C | +9.2% | +2.3% |
+| tt, -40 C | +9.2% | +2.2% |
 | tt, 0 C | +1.8% | -0.2% |
-| tt, 25 C | 0.0% | 0.0% |
-| tt, 50 C | -0.6% | +0.8% |
-| tt, 75 C | -0.5% | +1.9% |
-| tt, 100 C | 0.0% | +3.1% |
-| tt, 125 C | +1.0% | +4.4% |
-| ss, 1.6 V, 100 C | +8.5% | +6.0% |
-| ss, 1.6 V, -40 C | +148.2% | +82.6% |
-| ff, 1.95 V, -40 C | -16.1% | -16.0% |
+| tt, 25 C | -0.1% | +0.1% |
+| tt, 50 C | -0.7% | +0.9% |
+| tt, 75 C | -0.7% | +2.1% |
+| tt, 100 C | -0.2% | +3.3% |
+| tt, 125 C | +0.7% | +4.6% |
+| ss, 1.6 V, 100 C | +8.8% | +6.8% |
+| ss, 1.6 V, -40 C | +148.9% | +83.2% |
+| ff, 1.95 V, -40 C | -16.4% | -16.4% |
 
 | Ratio against tt, 25 C | Cell, 22 stages | Chain, 22 stages | Cell, 42 stages | Chain, 42 stages |
 |---|---|---|---|---|
-| ss, 100 C | 1.710 | 1.576 | 1.672 | 1.578 |
-| ss, -40 C | 3.638 | 1.466 | 2.679 | 1.467 |
-| ff, -40 C | 0.616 | 0.735 | 0.617 | 0.734 |
+| ss, 100 C | 1.715 | 1.576 | 1.683 | 1.578 |
+| ss, -40 C | 3.651 | 1.466 | 2.686 | 1.467 |
+| ff, -40 C | 0.614 | 0.735 | 0.613 | 0.734 |
 
 ### Width of Mn2
 
-Mn2's width moves the ff/tt ratio, as the planning study found. Each row below is `tclsh benches/dlyr_sizing.tcl --study` with Mn2 at the width given, on the sizing of commit d0f8d0d (Mn5 nfet_01v8 and six segments from 0.9 um). That sizing gave an ff/tt ratio of 0.620, against 0.616 for the committed one, so the trend holds. Area is Mn2's gate area for the 42-stage match, W x L.
+Mn2's width moves the ff/tt ratio, as the planning study found. Each row below is `tclsh benches/dlyr_sizing.tcl --study` with Mn2 at the width given, on the sizing of commit d0f8d0d (Mn5 nfet_01v8 and six segments from 0.9 um). That sizing gave an ff/tt ratio of 0.620, against 0.614 for the present one, so the trend holds. Area is Mn2's gate area for the 42-stage match, W x L.
 
 | Mn2 W (um) | Segments | L for 42 stages (um) | Mn2 gate area (um2) | ff / tt, 22 and 42 stages | ss / tt, 22 and 42 stages | Error at tt, -40 C, 22 stages | After 0.3 ns low, 42-stage cell | Two rows fit |
 |---|---|---|---|---|---|---|---|---|
@@ -165,37 +167,49 @@ Mn2's width moves the ff/tt ratio, as the planning study found. Each row below i
 
 The chains' ratios are 0.735 and 0.734 at ff and 1.576 and 1.578 at ss. The sweeps were `--lengths` 0.15 um and the main run's lengths from 0.9 to 8.5 um scaled by W / 0.65 for 0.42 and 1.0 um (`--segments 6` and `7`), and unscaled with `--segments 6` for 2.0 and 3.0 um, so that the slowest cell still settles within the 16 ns high phase at ss.
 
-Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no width reaches the chain's 0.735. It helps the ss ratio more. The cost grows fast. The matched length grows a little with W, so the gate area of Mn2 grows faster than W, and from 2 um up the minimum-width resets can no longer recharge the string in a short low phase, so a 0.3 ns low phase shortens the next delay by up to 37%. Past 0.65 um two rows of segments no longer fit in the p-well half. Mn2 is therefore 0.65 um wide.
+Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no width reaches the chain's 0.735. It helps the ss ratio more. The cost grows fast. The matched length grows a little with W, so the gate area of Mn2 grows faster than W, and from 2 um up the minimum-width resets can no longer recharge the string in a short low phase, so a 0.3 ns low phase shortens the next delay by up to 37%. Past 0.615 um two rows of segments no longer fit under the template's n-well edge (see Departures from the template). Mn2 is therefore 0.61 um wide, the widest on the grid that fits. The first layout used 0.65 um with the n-well edge raised over the string, and 0.61 um costs 0.002 to 0.004 in the ff/tt ratio.
 
 ### Limits
 
 | Figure | Limit | Result | Met |
 |---|---|---|---|
-| Rising delay at L = 0.15 um, tt | at most 0.7 ns | 0.416 ns | yes |
-| Rising delay at 10 um, tt | at least 4.2 ns | 4.599 ns | yes |
-| Falling over rising delay, every condition and length | under 0.333 | 0.299 | yes |
+| Rising delay at L = 0.15 um, tt | at most 0.7 ns | 0.418 ns | yes |
+| Rising delay at 10 um, tt | at least 4.2 ns | 4.663 ns | yes |
+| Falling over rising delay, every condition and length | under 0.333 | 0.298 | yes |
 | Output below VPWR when high | at most 50 mV | 0.0 mV | yes |
 | Output above VGND when low | at most 50 mV | 0.1 mV | yes |
-| Change after 1 ns low | -5% to +5% | -1.07% | yes |
+| Change after 1 ns low | -5% to +5% | -1.06% | yes |
 | Change of a settled start | -1% to +1% | +1.70% (ss, -40 C) | no |
-| Tracking, 25 to 125 C, 22 stages | -10% to +10% | +1.0% | yes |
-| Tracking, 25 to 125 C, 42 stages | -10% to +10% | +4.4% | yes |
+| Tracking, 25 to 125 C, 22 stages | -10% to +10% | -0.7% | yes |
+| Tracking, 25 to 125 C, 42 stages | -10% to +10% | +4.6% | yes |
 | Tracking, -40 and 0 C, 22 stages | -10% to +10% | +9.2% | yes |
-| Tracking, -40 and 0 C, 42 stages | -10% to +10% | +2.3% | yes |
-| Corner ratios against the chain's, 22 stages | -10% to +10% | +148.2% (ss, -40 C) | no |
-| Corner ratios against the chain's, 42 stages | -10% to +10% | +82.6% (ss, -40 C) | no |
+| Tracking, -40 and 0 C, 42 stages | -10% to +10% | +2.2% | yes |
+| Corner ratios against the chain's, 22 stages | -10% to +10% | +149.1% (ss, -40 C) | no |
+| Corner ratios against the chain's, 42 stages | -10% to +10% | +83.1% (ss, -40 C) | no |
 
 The corner ratio limit is the project's own, the tracking figure applied to the ratios. The bench fails when a figure misses without a `library:sizing:` row in `signoff/pending`, or when a met figure still has one. The three misses are listed there with their values.
 
-- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.6 times as slow as at tt against the chain's 1.47. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
-- At ff and -40 C the cell is 16% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.5% of the chain.
+- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.65 times as slow as at tt against the chain's 1.47. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
+- At ff and -40 C the cell is 16.4% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.8% of the chain.
 - Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). An lvt Mn3 narrowed the 22-stage error at -40 C by about 8 points at a cost of about 3 points at ss, and none moved the ff ratio past 0.62. These runs are not committed.
 
 ## Layout
 
-`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is checked as typed, then rounded to the 0.005 um grid. A length that is empty, not a finite decimal number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn, and so is a name that is not a cell name, that of a library cell or one already drawn in the same Magic session. The default name carries the length (`at12t_dlyr_5p025`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/. `make dlyr L=3.2` draws a cell of your own length into a folder of its own, as the README describes under Delay cells of your own length.
+`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is checked as typed, then rounded to the 0.005 um grid. A length that is empty, not a finite decimal number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn, and so is a name that is not a cell name, that of a library cell or one already drawn in the same Magic session. The default name carries the length (`at12t_dlyr_4p520`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/. `make dlyr L=3.2` draws a cell of your own length into a folder of its own, as the README describes under Delay cells of your own length.
 
-at12t_dlyr_m is the generator's cell at L = 5.025 um. The sizing study's tt delay after 20 ns low crosses 2.0 ns there, between 1.989 ns at 5.0 um and 2.010 ns at 5.05 um (`tclsh benches/dlyr_sizing.tcl --lengths "4.8 4.9 5.0 5.05 5.1" --study` on commit 2d7335e). The calibration table will replace this pick.
+at12t_dlyr_m is the generator's cell at L = 4.52 um, the drawn length whose extracted rising delay at tt, with wire resistance, lies nearest 2.0 ns. It was picked from the sweep below, run on commit df0b6fb with `make dlyr L=...` for each length and `signoff sim build/dlyr/NAME/NAME.toml dlyr_user --corner tt_025C_1v80` on each cell. The calibration table will replace this pick.
+
+| L (um) | Rising delay at tt (ns) | Against 2.0 ns |
+|---|---|---|
+| 4.40 | 1.952 | -2.4% |
+| 4.50 | 1.993 | -0.4% |
+| 4.51 | 1.997 | -0.2% |
+| 4.515 | 1.999 | -0.05% |
+| 4.52 | 2.001 | +0.05% |
+| 4.53 | 2.005 | +0.3% |
+| 4.60 | 2.034 | +1.7% |
+
+The slope is about 0.41 ns per um at tt, so one 0.005 um grid step moves the delay by about 2 ps.
 
 ![at12t_dlyr_m](images/at12t_dlyr_m.png)
 
@@ -203,7 +217,7 @@ The picture is written by `klayout -zz -r doc/cell_picture.py -rd gds=build/gds/
 
 | Cell | L (um) | Segments (um) | Width | Area |
 |---|---|---|---|---|
-| at12t_dlyr_m | 5.025 | 1.260, 1.255, 1.255, 1.255 | 29 sites, 13.34 um | 54.4 um2 |
+| at12t_dlyr_m | 4.52 | 1.130, 1.130, 1.130, 1.130 | 28 sites, 12.88 um | 52.55 um2 |
 
 ### Floorplan
 
@@ -227,29 +241,43 @@ Row A, the lower row, holds the first half of the segments and ends at N3. Row B
 
 The contacts of the string are at least 0.94 um apart, so that a reset fits above each one. A segment shorter than 0.66 um gets the difference as diffusion between its contacts and its gate, which adds junction capacitance on its joints. The gencell generator centres a device on its own origin and can only draw a length of an even number of grid steps, so a segment of an odd number (1.255 um) is drawn one step long and its left edge is erased back to diffusion after the cell is flattened. `tests/dlyr.test` extracts drawn cells and checks that the segments add up to L exactly.
 
-### Template exceptions
+### Departures from the template
 
-Magic's rules keep a contact 0.055 um from a low-threshold gate even inside a standard cell, so Mn2, Mn3 and Mn5 and the devices sharing their gates (Mp3, Mp5, Mp4) have a 0.43 um contact pitch. Every low-threshold device starts its diffusion 0.37 um above VGND, so its implant stays 0.19 um from the cell's edge and a flipped neighbour's lies 0.38 um away. With both rows of Mn2 moved up by 0.07 um, row B reaches 1.94 um, and the n-well edge is raised from 2.21 to 2.28 um over the string to keep 0.34 um from it. The string starts 0.425 um from the left edge, because a neighbour's n-well reaches 0.19 um into the cell at the template's edge height.
+The delay cell keeps the template's n-well and implant edges at every length, so it abuts any other cell of the library without a proof of its own. Two things differ from the logic cells inside the cell.
+
+Magic's rules keep a contact 0.055 um from a low-threshold gate even inside a standard cell, so Mn2, Mn3 and Mn5 and the devices sharing their gates (Mp3, Mp5, Mp4) have a 0.43 um contact pitch.
+
+Every low-threshold device starts its diffusion 0.37 um above VGND, so its implant stays 0.19 um inside the cell and a flipped neighbour's lies 0.38 um away. Mn2's two rows then sit at 0.37 to 0.98 um and 1.25 to 1.86 um, and row B ends 0.35 um below the n-well edge at 2.21 um, where diff/tap.9 asks for 0.34 um. This is why Mn2 is 0.61 um wide: two rows fit under the edge for any width up to 0.615 um. The string's first contact starts 0.37 um from the left edge, so the implant around its first gate keeps 0.19 um or more from the side as well. `tests/dlyr_well.test` reads the written GDS of cells at 0.15, 0.6, 4.52 and 10 um and checks that the n-well edge lies at 2.21 um across the whole width and that the low-threshold implant stays 0.19 um inside the left and bottom edges.
+
+The first layout of the delay cell had Mn2 0.65 um wide, with the n-well edge raised to 2.28 um over the string. The table compares the two layouts at the same lengths, extracted with and without wire resistance, at tt (`signoff sim` with the dlyr bench, the first layout drawn on commit e39e41b, the second on df0b6fb).
+
+| L (um) | Width (both) | Mn2 0.65 um, C only | Mn2 0.65 um, RC | Mn2 0.61 um, C only | Mn2 0.61 um, RC |
+|---|---|---|---|---|---|
+| 0.15 | 24 sites | 0.452 ns | 0.509 ns | 0.455 ns | 0.518 ns |
+| 4.52 | 28 sites | 1.854 ns | 1.971 ns | 1.887 ns | 2.001 ns |
+| 10 | 34 sites | 4.723 ns | 4.920 ns | 4.793 ns | 4.973 ns |
+
+The narrower Mn2 costs 0.6 to 1.8% of delay at one length and no area, because the fixed devices set the cell's width. At 4.52 um with wire resistance the ff/tt ratio is 0.635 against 0.637 for the first layout, and ss/tt 1.663 against 1.657. The shortest cell rises in 0.518 ns against the 0.8 ns limit of the fixed part, and the longest reaches 4.973 ns against the 4.2 ns that the calibration table must span.
 
 ### Results after extraction
 
-signoff extracts the layout with Magic and runs the dlyr bench (benches/dlyr.spice) on it at the specification's three corners: A is held low for 20 ns before each measured rise, Y drives 10 fF, and the levels are read at fixed times just before A moves. The figures below come from `make signoff` on commit 55c851a.
+signoff extracts the layout with Magic, with the resistance of li1, poly and met1 as well as the wiring capacitance (`parasitics = "rc"` in signoff/at12t.toml), and runs the dlyr bench (benches/dlyr.spice) on it at the specification's three corners: A is held low for 20 ns before each measured rise, Y drives 10 fF, and the levels are read at fixed times just before A moves. The figures below come from `signoff run signoff/at12t.toml` on commit df0b6fb. The C-only column is `signoff sim` with the dlyr bench on a copy of that configuration without the parasitics line, which is signoff's default extraction.
 
-| Corner | Rise (ns) | Fall (ns) | Fall / rise | Low (mV) | High (mV) | After 1 ns low |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 2.067 | 0.109 | 0.053 | 0.0005 | 0.0001 | -0.07% |
-| ss, 1.6 V, 100 C | 3.491 | 0.149 | 0.043 | 0.0023 | 0.0000 | -0.12% |
-| ff, 1.95 V, -40 C | 1.281 | 0.086 | 0.067 | 0.0002 | 0.0001 | -0.06% |
+| Corner | Rise, RC (ns) | Rise, C only (ns) | Fall, RC (ns) | Fall, C only (ns) | Fall / rise, RC | Low (mV) | High (mV) | After 1 ns low, RC | After 1 ns low, C only |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 2.001 | 1.887 | 0.120 | 0.109 | 0.060 | 0.0003 | 0.0001 | -0.09% | -0.09% |
+| ss, 1.6 V, 100 C | 3.327 | 3.208 | 0.162 | 0.150 | 0.049 | 0.0028 | 0.0001 | -0.14% | -0.14% |
+| ff, 1.95 V, -40 C | 1.271 | 1.166 | 0.095 | 0.086 | 0.075 | 0.0000 | 0.0001 | -0.06% | -0.06% |
 
-The rising delay at tt lies inside the dlyr_m_delay window of 1.9 to 2.1 ns, 3.3% above the sizing study's 2.0 ns at the same length, and every other row of dlyr_m is met at all three corners. Magic finds 19.3 fF of wiring capacitance in the cell.
+Wire resistance slows the rise by 3.7% at ss, 6.0% at tt and 9.0% at ff, enough to move a pick out of its 1% window, so every extracted figure of the library includes it. Every dlyr_m row is met at all three corners: the rise lies 0.05% from 2.0 ns at tt, fall over rise is at most 0.075, both levels are within 0.003 mV of their rails, and the change after a 1 ns low phase is at most -0.14%. Magic finds 18.9 fF of wiring capacitance in the cell.
 
-The design review of the layout extracted other lengths in scratch runs, which are not committed. At tt the rising delay was 0.452 ns at 0.15 um, against the 0.8 ns limit, 0.618 ns at 0.6 um, 7.9% above the schematic because of the spread contacts, and 4.726 ns at 10 um. With wire resistance extracted as well (`parasitics = "rc"`, which this library does not set), at12t_dlyr_m rose in 2.190 ns.
+The least low time of the delay cell is 1 ns. After a 1 ns low phase the next rise of dlyr_m comes at most 0.14% early at the specification's corners (the recovery rows, which allow 5%), and after 0.3 ns low the sizing study finds at most -1.2% at 4.5 um and -4.8% at 10 um (see Sweep). A pipeline whose request line stays low for 1 ns or more between tokens gets the calibrated delay.
 
 ## What remains
 
 The next steps move these figures and are not run yet.
 
-- The extracted rising delay at 0.15 um must stay at most 0.8 ns. It was 0.452 ns in the review's scratch run, and the calibration sweep will measure it in CI.
+- The extracted rising delay at 0.15 um must stay at most 0.8 ns. It is 0.518 ns with wire resistance (see Departures from the template), from a `make dlyr` run that CI does not repeat. The calibration sweep will measure it in CI.
 - The drawn Mn2 string and its resets add capacitance on every joint, more for segments under 0.66 um, whose contacts are spread to 0.94 um. The segment rule and the reset sizes are checked again on the extracted netlists of the calibration sweep.
 - The calibration table maps L to the extracted delay at tt and 25 and 125 C, and the cells dlyr_s, dlyr_m and dlyr_l are picked from it.
-- The ff margin of a bundled stage has to carry the -16% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
+- The ff margin of a bundled stage has to carry the -16.4% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
