@@ -26,7 +26,7 @@ Each cell has the ports of its schematic in `schematics/`, in this order: inputs
 
 The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. The generator `at12t::dlyr L ?name?` in `cells/dlyr.tcl` draws a delay cell for a length of Mn2 and writes its schematic from the same template, so the committed `schematics/at12t_dlyr_*.spice` are generated files. `doc/dlyr.md` describes the circuit, the device sizes, the layout and the results.
 
-The delay cell keeps the template's n-well and implant edges at every length. Its low-threshold devices start 0.37 um above VGND, so their implant stays 0.19 um inside the cell, and Mn2 is 0.61 um wide, so its two rows of segments fit between there and 0.34 um below the n-well edge. Every extracted figure of the delay cell includes wire resistance, because signoff extracts the library with `parasitics = "rc"`.
+The delay cell keeps the template's n-well and implant edges at every length. Its low-threshold devices start 0.37 um above VGND, so their implant stays 0.19 um inside the cell, and Mn2 is 0.61 um wide, so its two rows of segments fit between there and 0.34 um below the n-well edge. Every extracted figure of the library includes wire resistance, because signoff extracts every cell with `parasitics = "rc"`.
 
 ## Delay cells of your own length
 
@@ -86,7 +86,7 @@ The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and
 | Boundary | areaid.standardc (81/4) over the whole cell |
 | Poly contacts | centred at least 0.32 um from a side edge, so that npc stays 0.27 um from a neighbour's |
 
-The n-well edge leaves n diffusion room from about 0.3 to 1.87 um, which holds two stacked segments of a long Mn2 in the delay cell. The implant edges are the same in every logic cell, so cells abut and flip without implant spacing errors. Because n+ runs past VGND and p+ past VPWR in every cell, the tap included, two cells that meet across a rail overlap there, also when they meet only diagonally. The tap's islands stop 0.38 um short of the logic cells' implant of the same kind. Diffusion ends 0.135 um inside a cell's side edge, half the 0.27 um diffusion spacing.
+The n-well edge leaves n diffusion room from about 0.3 to 1.87 um, and from 0.37 um for low-threshold devices, which holds two stacked rows of Mn2 segments 0.61 um wide in the delay cell. The implant edges are the same in every logic cell, so cells abut and flip without implant spacing errors. Because n+ runs past VGND and p+ past VPWR in every cell, the tap included, two cells that meet across a rail overlap there, also when they meet only diagonally. The tap's islands stop 0.38 um short of the logic cells' implant of the same kind. Diffusion ends 0.135 um inside a cell's side edge, half the 0.27 um diffusion spacing.
 
 ## Building and testing
 
@@ -126,6 +126,16 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the library is not signed off yet.
 
+## Sign-off status
+
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 9b701f7 ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the five cells, and at12t_dlyr_m meets its five specification rows at every corner. What keeps the verdict open is on the pending list:
+
+| Check | Why it is open |
+|---|---|
+| routed | no placed and routed block yet |
+| logic, liberty, arcs | no Liberty or Verilog model yet |
+| spec | no at12t_dlyr_s or at12t_dlyr_l, no track bench and no stage bench yet |
+
 ## Open items
 
 `signoff/pending` lists every check, specification row, cell, planted fault and review case that is not met or not built yet, one a line with its reason. Rows that start with `at12t:` are read by `signoff`; rows that start with `library:` are the project's own. `make test` prints the list at the end of every run. The design review and the case behind each `library:review:` row are in `doc/design_review.rst`.
@@ -134,4 +144,12 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 55c851a, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 271 s: 95 s in the Tcl tests, 131 s in `make sizing`, 5 s building the cells and 40 s in `signoff run` with its four planted faults. `make sizing` must stay under 3 minutes on two cores. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s.
+A whole run of `.ci/run` on a clean clone of commit 9b701f7, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 272 s with wire resistance extracted for every cell. `make sizing` must stay under 3 minutes on two cores. It took 117 s in that run and 155 s in a run of its own on a busier machine. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s on commit 55c851a.
+
+| Stage | Time on two cores |
+|---|---|
+| Tcl tests (`make tcltest`) | 107 s |
+| `make sizing` | 117 s |
+| Cells (`make cells`) | 5 s |
+| `signoff run`, four planted faults included | 43 s |
+| Whole run | 272 s |
