@@ -343,7 +343,8 @@ proc at12t::dlyr::draw {length name} {
     set lengths [segments $length]
 
     # plan the string, then the fixed devices to its right; the string's
-    # implant starts 0.19 um from the left edge, as it does above VGND
+    # diffusion starts 0.37 um from the left edge, as it does above VGND,
+    # so that its low-threshold implant keeps 0.19 um from the side
     set plan [plan_string 0.495 $lengths]
     set x_a [dict get $plan x_a]
     set x_b [dict get $plan x_b]
