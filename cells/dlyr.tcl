@@ -67,7 +67,7 @@ proc at12t::dlyr::schematic {length name} {
     set header [list \
         "* $name schematic, written by cells/dlyr.tcl from the template schematics/dlyr.tcl" \
         "* Mn2 L = $length um in [llength $lengths] segments: [join $lengths {, }] um" \
-        "* generated file: change the generator, then run make views"]
+        "* generated file: change the generator and draw the cell again (make views for the library's cells)"]
     return "[join $header \n]\n\n[netlist $length -name $name]"
 }
 

@@ -1,6 +1,6 @@
 * at12t_dlyr_m schematic, written by cells/dlyr.tcl from the template schematics/dlyr.tcl
 * Mn2 L = 4.520 um in 4 segments: 1.130, 1.130, 1.130, 1.130 um
-* generated file: change the generator, then run make views
+* generated file: change the generator and draw the cell again (make views for the library's cells)
 
 .subckt at12t_dlyr_m A Y VPWR VGND VPB VNB
 XMP1 S1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
