@@ -153,3 +153,5 @@ A whole run of `.ci/run` on a clean clone of commit 9b701f7, with HOME set to an
 | Cells (`make cells`) | 5 s |
 | `signoff run`, four planted faults included | 43 s |
 | Whole run | 272 s |
+
+A second run in the same way on commit 611f38f took 346 s (128 s in the Tcl tests, 152 s in `make sizing`, 6 s for the cells and 59 s in `signoff run`), so stage times on this machine vary by up to a third between runs.
