@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells dlyr views test tcltest sizing signoff nand4-word compare clean
+.PHONY: all cells dlyr views test tcltest sizing signoff nand4-word compare p-length clean
 
 all: cells
 
@@ -44,7 +44,7 @@ dlyr:
 views: cells
 	@mkdir -p lef
 	cp build/lef/*.lef lef/
-	cp build/schematics/at12t_dlyr_*.spice schematics/
+	cp build/schematics/at12t_*.spice schematics/
 
 test: tcltest sizing signoff
 
@@ -91,6 +91,11 @@ nand4-word: cells
 # comparison page against the kit's cells, from the extracted netlists
 compare: cells
 	tclsh benches/kit_compare.tcl
+
+# p-device length sweep of inv_1 and nand4_1 against the kit's cells, each
+# length drawn and extracted in build/p_length/ (a study, not in CI)
+p-length:
+	tclsh benches/p_length.tcl
 
 clean:
 	rm -rf build

@@ -29,6 +29,9 @@ namespace eval kit_compare {
     variable leak_balance 0.01
     variable leak_floor 1e-15
 
+    # the page names every state that leaks more than this many times the kit's
+    variable leak_factor 2
+
     # Liberty figure quoted beside the simulated one
     variable liberty {
         corner ss base inv_1 state 1
@@ -245,11 +248,17 @@ proc kit_compare::deck {corner cells} {
     }
     set included {}
     foreach cell $cells {
-        set path [file normalize [dict get $cell netlist]]
-        if {$path ni $included} {
-            subckt_ports $path [dict get $cell name]
-            lappend included $path
-            lappend lines ".include $path"
+        set pairs [list [dict get $cell netlist] [dict get $cell name]]
+        if {[dict exists $cell dc_netlist]} {
+            lappend pairs [dict get $cell dc_netlist] [dict get $cell dc_name]
+        }
+        foreach {path name} $pairs {
+            set path [file normalize $path]
+            if {$path ni $included} {
+                subckt_ports $path $name
+                lappend included $path
+                lappend lines ".include $path"
+            }
         }
     }
     lappend lines ".option rshunt=[si $rshunt]" ".temp [dict get $corner temp]" ""
@@ -287,7 +296,32 @@ proc kit_compare::deck {corner cells} {
             lappend lines "c$prefix $output 0 [si $load]" ""
             lappend instances [dict create prefix $prefix cell $name arc $arc \
                 inputs $inputs sense [dict get $cell sense] leak $first \
+                leak_prefix [expr {$first ? "${prefix}d" : ""}] \
                 in ${prefix}_[string tolower $arc] out $output]
+
+            # The leakage is read from an instance of its own, of the netlist
+            # without wire resistance where the cell has one (dc_netlist and
+            # dc_name): at DC its wires carry no drop worth a fA, and a wire
+            # under an ohm on a node at 1.8 V blurs the supply's current by
+            # about 1 fA in double precision
+            if {$first} {
+                set leak ${prefix}d
+                set leak_name [expr {[dict exists $cell dc_name] ? [dict get $cell dc_name] : $name}]
+                set leak_netlist [expr {[dict exists $cell dc_netlist] ? [dict get $cell dc_netlist] : [dict get $cell netlist]}]
+                set leak_ports [subckt_ports $leak_netlist $leak_name]
+                lappend lines "* $leak: $name for its leakage, from [file tail $leak_netlist]"
+                lappend lines "v${leak}_vpwr ${leak}_vpwr 0 [si $vdd]"
+                lappend lines "v${leak}_vgnd ${leak}_vgnd 0 0"
+                set connections [dict create VPWR ${leak}_vpwr VPB ${leak}_vpwr \
+                    VGND ${leak}_vgnd VNB ${leak}_vgnd]
+                foreach input $inputs {
+                    set node ${leak}_[string tolower $input]
+                    dict set connections $input $node
+                    lappend lines "v$node $node 0 dc 0"
+                }
+                dict set connections [dict get $cell output] ${leak}_[string tolower [dict get $cell output]]
+                lappend lines [instance_line x$leak $leak_name $leak_ports $connections] ""
+            }
             set first 0
         }
     }
@@ -342,16 +376,17 @@ proc kit_compare::deck {corner cells} {
                 continue
             }
             set prefix [dict get $instance prefix]
+            set leak [dict get $instance leak_prefix]
             set sources {}
             dict for {input value} [state_values $inputs $state] {
-                set source v${prefix}_[string tolower $input]
+                set source v${leak}_[string tolower $input]
                 lappend lines "alter $source dc = [si [expr {$value * $vdd}]]"
                 lappend sources "i($source)"
             }
             set key ${prefix}_s$state
-            lappend block "let ${key}_supply = -i(v${prefix}_vpwr)" \
+            lappend block "let ${key}_supply = -i(v${leak}_vpwr)" \
                 "let ${key}_inputs = -([join $sources { + }])" \
-                "let ${key}_ground = i(v${prefix}_vgnd)"
+                "let ${key}_ground = i(v${leak}_vgnd)"
             foreach part {supply inputs ground} {
                 lappend block "echo \"kc ${key}_$part \$&${key}_$part\""
                 lappend keys ${key}_$part
@@ -492,6 +527,18 @@ proc kit_compare::corner_figures {values instances vdd} {
 }
 
 # Losses and gains
+
+# Return the rows of one kind whose ratio ours / kit lies above factor, in
+# the order given
+proc kit_compare::over_factor {rows kind factor} {
+    set over {}
+    foreach row $rows {
+        if {[dict get $row kind] eq $kind && [ratio $row] > $factor} {
+            lappend over $row
+        }
+    }
+    return $over
+}
 
 proc kit_compare::ratio {row} {
     return [expr {double([dict get $row ours]) / [dict get $row kit]}]
@@ -671,6 +718,7 @@ proc kit_compare::side_note {pairs} {
 }
 
 proc kit_compare::page {pairs results run quote} {
+    variable leak_factor
     variable load
     variable ramp
     variable first_edge
@@ -794,6 +842,18 @@ proc kit_compare::page {pairs results run quote} {
     # Leakage
     lappend out "Leakage" "-------" ""
     lappend out "Leakage power is in pW. Each row is one input state, with 1 at VPWR." ""
+    set over [over_factor $rows leakage $leak_factor]
+    if {[llength $over]} {
+        lappend out "These states leak more than [plain $leak_factor] times the kit's cell:" ""
+        foreach row $over {
+            lappend out [format "* %s, %s: %s against %s pW, %s times" [dict get $row cell] \
+                [dict get $row where] [show [expr {[dict get $row ours] * 1e12}]] \
+                [show [expr {[dict get $row kit] * 1e12}]] [show [ratio $row]]]
+        }
+        lappend out ""
+    } else {
+        lappend out "No state leaks more than [plain $leak_factor] times the kit's cell." ""
+    }
     foreach pair $pairs {
         set ours [dict get $pair ours]
         set kit [dict get $pair kit]
@@ -829,7 +889,7 @@ proc kit_compare::page {pairs results run quote} {
         [list "Rise, fall delay" "From the input's crossing of VDD/2 to the output's, for a rising and a falling output."] \
         [list "Input capacitance" "Charge delivered by the input's source over a window that holds one edge and its settling, divided by VDD. The rising window opens [plain [expr {$lead * 1e9}]] ns before the rising edge and closes [plain [expr {$lead * 1e9}]] ns before the falling one, and the falling window likewise."] \
         [list "Energy" "VDD times the charge drawn from the VPWR source over one whole input cycle of [plain [expr {2 * $half_period * 1e9}]] ns, from [plain [expr {$lead * 1e9}]] ns before the rising edge. The load's charge is included. Less load subtracts the load's C VDD^2."] \
-        [list "Leakage" "VDD times the current drawn from the VPWR source, which also feeds VPB, at the operating point of each input state."] \
+        [list "Leakage" "VDD times the current drawn from the VPWR source, which also feeds VPB, at the operating point of each input state. Each cell's leakage is read from an instance of its own, of the netlist that ``signoff extract`` writes without wire resistance: at DC the wires carry no drop worth a fA, and a wire of under an ohm on a node at 1.8 V blurs the supply's current by about 1 fA in double precision."] \
         ] {20 80}]
     set state [dict get $quote state]
     set label [join [lmap {pin value} [state_values [dict get $quote inputs] $state] {
@@ -898,6 +958,71 @@ proc kit_compare::extract {cells} {
         }
     }
     return build/extracted
+}
+
+# Write a copy of a sign-off configuration that extracts without wire
+# resistance; its one parasitics line must say rc
+proc kit_compare::dc_config {config out} {
+    set lines [split [read_text $config "configuration"] \n]
+    set found [lsearch -all -regexp $lines {^\s*parasitics\s*=}]
+    if {[llength $found] != 1 || ![regexp {^\s*parasitics\s*=\s*"rc"\s*(#.*)?$} [lindex $lines $found]]} {
+        error "kit_compare: $config needs one line parasitics = \"rc\", which the copy without wire resistance replaces"
+    }
+    lset lines $found {parasitics = "c"}
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts $channel "# [file tail $config] without wire resistance, for leakage operating points"
+    puts $channel "# generated by benches/kit_compare.tcl from $config"
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $out
+}
+
+# Extract cells without wire resistance into a folder, each renamed
+# CELL_dc in CELL_dc.spice there; returns the folder
+proc kit_compare::extract_dc {config cells folder} {
+    if {[auto_execok signoff] eq ""} {
+        error "kit_compare: signoff is not on the PATH"
+    }
+    say "extracting [join $cells {, }] without wire resistance"
+    file delete -force $folder
+    set raw [file join $folder raw]
+    set copy [dc_config $config [file join $folder dc.toml]]
+    if {[catch {exec signoff extract $copy {*}$cells --to $raw 2>@1} output]} {
+        error "kit_compare: signoff extract without wire resistance failed:\n$output"
+    }
+    foreach cell $cells {
+        set path [file join $raw $cell.spice]
+        if {![file isfile $path]} {
+            error "kit_compare: signoff extract wrote no $cell.spice in $raw:\n$output"
+        }
+        renamed $path $cell ${cell}_dc [file join $folder ${cell}_dc.spice]
+    }
+    return $folder
+}
+
+# Copy a netlist with one cell renamed on its .subckt and .ends lines; the
+# name must appear on one .subckt line
+proc kit_compare::renamed {path cell name out} {
+    set text [read_text $path "netlist of $cell"]
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first in {.subckt .ends} && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$first eq ".subckt"} {incr count}
+            set line [regsub -nocase "^(\\s*\\S+\\s+)$cell\\y" $line "\\1$name"]
+        }
+        lappend lines $line
+    }
+    if {$count != 1} {
+        error "kit_compare: $path has $count .subckt $cell lines, not one"
+    }
+    set channel [open $out w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $out
 }
 
 # Return the paths that a git status --porcelain -z listing names, less skip
@@ -984,6 +1109,8 @@ proc kit_compare::main {arguments} {
         say "taking netlists from $netlists"
         set source "given with --netlists"
     }
+    set ours [lsearch -all -inline -glob $names [dict get $libraries at12t prefix]*]
+    set dc_folder [extract_dc signoff/at12t.toml $ours [file join $out dc]]
     set pairs {}
     set cells {}
     dict for {base function} $functions {
@@ -998,7 +1125,12 @@ proc kit_compare::main {arguments} {
                 set size [lef_size $lef $name]
             }
             set netlist [file join $netlists $name.spice]
-            set cell [dict merge $function [dict create name $name netlist $netlist \
+            set own $function
+            if {$library eq "at12t"} {
+                dict set own dc_name ${name}_dc
+                dict set own dc_netlist [file join $dc_folder ${name}_dc.spice]
+            }
+            set cell [dict merge $own [dict create name $name netlist $netlist \
                 size $size area [expr {[lindex $size 0] * [lindex $size 1]}] \
                 models [device_models $netlist]]]
             subckt_ports $netlist $name
@@ -1059,7 +1191,7 @@ proc kit_compare::main {arguments} {
         commit $commit dirty $dirty \
         simulator "$version, one thread a run, both corners at once" \
         models "libs.tech/combined/sky130.lib.spice of $::env(PDK)" \
-        netlists "[file join $netlists CELL.spice], $source" \
+        netlists "[file join $netlists CELL.spice], $source; for leakage [file join $out dc CELL_dc.spice], written by ``signoff extract`` without wire resistance" \
         time [format "%.0f s" [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]] \
         folders [join [lmap corner [dict keys $corners] {string cat $out/$corner}] ", "]]
     set text [page $pairs $results $run $quote]

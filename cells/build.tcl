@@ -66,7 +66,7 @@ proc at12t::build_main {argv} {
     set names {}
     while {[llength $args]} {
         set args [lassign $args word]
-        if {$word in {--gds --lef --schematics --config --dlyr --name}} {
+        if {$word in {--gds --lef --schematics --config --dlyr --name --p-length}} {
             set args [lassign $args value]
             dict set options $word $value
         } else {
@@ -77,6 +77,24 @@ proc at12t::build_main {argv} {
         if {[dict exists $options $option] && [dict get $options $option] eq ""} {
             error "at12t: $option needs a folder or file"
         }
+    }
+
+    # a study of the logic cells at another p-device length draws into
+    # folders of its own, never into those that the check rebuilt reads
+    if {[dict exists $options --p-length]} {
+        if {[dict exists $options --dlyr]} {
+            error "at12t: --p-length goes with the logic cells, not with --dlyr"
+        }
+        foreach {option library} {--gds build/gds --lef build/lef --schematics build/schematics} {
+            if {![dict exists $options $option]} {
+                error "at12t: --p-length needs $option, a folder of the study's own"
+            }
+            if {[file normalize [dict get $options $option]] eq [file normalize $library]} {
+                error "at12t: --p-length draws into a study's folder, not $library"
+            }
+        }
+        p_length [dict get $options --p-length]
+        puts "build: p-device length [p_length] um"
     }
 
     # a delay cell of the user's own length, never a registered cell; its

@@ -3,20 +3,26 @@
 at12t::register at12t_inv_1 at12t::draw_inv_1
 
 proc at12t::draw_inv_1 {} {
+    set pl [p_length]
     begin at12t_inv_1 3 {A Y VPWR VGND VPB VNB}
 
-    # devices
+    # devices: the p device at the template's length
     device nfet 0.69 0.675 0.65 0.15
-    device pfet 0.69 3.03 1.00 0.15
+    device pfet 0.69 3.03 1.00 $pl
+    schematic cells/inv.tcl [list \
+        {MN1 Y A VGND VNB nfet 0.65 0.15} \
+        [list MP1 Y A VPWR VPB pfet 1.00 $pl]]
 
-    # gate and input
-    vbar poly 0.69 1.0 2.53 0.15
+    # gate and input; above the contact the bar takes the p gate's length,
+    # so that no notch opens between the pad and the gate
+    vbar poly 0.69 1.0 2.21 0.15
+    vbar poly 0.69 2.21 2.53 $pl
     poly_contact 0.69 2.21 h {0.05 0.08}
     pin A 0.69 2.21
 
-    # supplies
+    # supplies, on the source contacts
     vbar li1 0.48 0 0.35
-    vbar li1 0.48 3.53 4.08
+    vbar li1 [expr {0.69 - $pl / 2.0 - 0.135}] 3.53 4.08
 
     # output
     rect li1 0.815 0.33 1.235 1.02

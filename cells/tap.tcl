@@ -4,6 +4,7 @@ at12t::register at12t_tap at12t::draw_tap
 
 proc at12t::draw_tap {} {
     begin at12t_tap 1 {VPWR VGND VPB VNB}
+    schematic cells/tap.tcl {}
 
     # p+ island round the p-well tap and n+ island round the n-well tap, each
     # kept 0.38 um from the same implant of the logic cells beside it, and

@@ -12,7 +12,7 @@ MACRO at12t_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.160500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
         RECT 0.235 1.955 0.405 2.035 ;
@@ -23,14 +23,14 @@ MACRO at12t_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.445500 ;
+    ANTENNADIFFAREA 0.458500 ;
     PORT
       LAYER li1 ;
-        RECT 1.070 2.580 1.315 3.620 ;
-        RECT 1.145 1.955 1.315 2.580 ;
-        RECT 1.145 1.785 1.695 1.955 ;
-        RECT 1.145 1.020 1.315 1.785 ;
-        RECT 1.070 0.330 1.315 1.020 ;
+        RECT 1.055 2.580 1.325 3.620 ;
+        RECT 1.155 1.955 1.325 2.580 ;
+        RECT 1.155 1.785 1.695 1.955 ;
+        RECT 1.155 1.020 1.325 1.785 ;
+        RECT 1.055 0.330 1.325 1.020 ;
     END
   END X
   PIN VPWR
@@ -39,8 +39,8 @@ MACRO at12t_buf_2
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.840 4.165 ;
-        RECT 0.595 2.930 0.765 3.995 ;
-        RECT 1.490 2.580 1.660 3.995 ;
+        RECT 0.615 2.580 0.785 3.995 ;
+        RECT 1.495 2.580 1.665 3.995 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.840 4.320 ;
     END
@@ -50,8 +50,8 @@ MACRO at12t_buf_2
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.595 0.085 0.765 0.790 ;
-        RECT 1.490 0.085 1.660 1.020 ;
+        RECT 0.615 0.085 0.785 1.020 ;
+        RECT 1.495 0.085 1.665 1.020 ;
         RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
@@ -75,13 +75,13 @@ MACRO at12t_buf_2
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 2.760 0.345 3.620 ;
-        RECT 0.175 2.590 0.895 2.760 ;
-        RECT 0.720 2.035 0.890 2.590 ;
-        RECT 0.720 1.705 0.975 2.035 ;
-        RECT 0.720 1.130 0.890 1.705 ;
-        RECT 0.175 0.960 0.895 1.130 ;
-        RECT 0.175 0.330 0.345 0.960 ;
+        RECT 0.175 2.410 0.345 3.620 ;
+        RECT 0.175 2.240 0.905 2.410 ;
+        RECT 0.730 2.035 0.900 2.240 ;
+        RECT 0.730 1.705 0.985 2.035 ;
+        RECT 0.730 1.360 0.900 1.705 ;
+        RECT 0.175 1.190 0.905 1.360 ;
+        RECT 0.175 0.330 0.345 1.190 ;
   END
 END at12t_buf_2
 END LIBRARY

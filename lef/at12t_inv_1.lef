@@ -12,7 +12,7 @@ MACRO at12t_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
         RECT 0.525 2.125 0.855 2.295 ;
@@ -35,7 +35,7 @@ MACRO at12t_inv_1
     PORT
       LAYER li1 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.395 2.510 0.565 3.995 ;
+        RECT 0.385 2.510 0.555 3.995 ;
       LAYER met1 ;
         RECT 0.000 3.840 1.380 4.320 ;
     END

@@ -12,54 +12,56 @@ MACRO at12t_nand4_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
-        RECT 1.645 1.955 1.815 2.035 ;
-        RECT 1.525 1.785 1.815 1.955 ;
-        RECT 1.645 1.705 1.815 1.785 ;
+        RECT 1.695 1.955 1.865 2.035 ;
+        RECT 1.525 1.785 1.865 1.955 ;
+        RECT 1.695 1.705 1.865 1.785 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.395 1.235 1.615 ;
-        RECT 1.065 1.225 1.475 1.395 ;
+        RECT 1.065 1.395 1.360 1.615 ;
+        RECT 1.065 1.225 1.525 1.395 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.785 1.055 1.955 ;
+        RECT 0.605 1.785 1.085 1.955 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.267500 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.395 0.315 1.615 ;
-        RECT 0.145 1.225 0.635 1.395 ;
+        RECT 0.145 1.395 0.480 1.615 ;
+        RECT 0.145 1.225 0.645 1.395 ;
     END
   END D
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.709000 ;
+    ANTENNADIFFAREA 0.715500 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 2.410 0.765 3.620 ;
-        RECT 1.435 2.410 1.605 3.620 ;
-        RECT 0.595 2.240 2.155 2.410 ;
-        RECT 1.985 1.020 2.155 2.240 ;
-        RECT 1.855 0.330 2.155 1.020 ;
+        RECT 0.615 2.410 0.785 3.620 ;
+        RECT 1.495 2.410 1.665 3.620 ;
+        RECT 0.615 2.240 2.205 2.410 ;
+        RECT 2.035 1.535 2.205 2.240 ;
+        RECT 1.985 1.365 2.205 1.535 ;
+        RECT 1.985 1.020 2.155 1.365 ;
+        RECT 1.935 0.330 2.155 1.020 ;
     END
   END Y
   PIN VPWR
@@ -69,8 +71,8 @@ MACRO at12t_nand4_1
       LAYER li1 ;
         RECT 0.000 3.995 2.300 4.165 ;
         RECT 0.175 2.580 0.345 3.995 ;
-        RECT 1.015 2.580 1.185 3.995 ;
-        RECT 1.855 2.580 2.025 3.995 ;
+        RECT 1.055 2.580 1.225 3.995 ;
+        RECT 1.935 2.580 2.105 3.995 ;
       LAYER met1 ;
         RECT 0.000 3.840 2.300 4.320 ;
     END
@@ -104,9 +106,9 @@ MACRO at12t_nand4_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.595 0.330 0.765 1.020 ;
-        RECT 1.015 0.330 1.185 1.020 ;
-        RECT 1.435 0.330 1.605 1.020 ;
+        RECT 0.615 0.330 0.785 1.020 ;
+        RECT 1.055 0.330 1.225 1.020 ;
+        RECT 1.495 0.330 1.665 1.020 ;
   END
 END at12t_nand4_1
 END LIBRARY

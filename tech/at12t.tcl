@@ -34,6 +34,12 @@ namespace eval at12t {
     # within 0.27 um of a neighbour's
     variable contact_side_margin 0.32
 
+    # p-device length of every logic cell (um), longer than the 0.15 um
+    # minimum so that pfet_01v8 leaks little when it is off; the delay
+    # cell's devices keep the lengths that its sizing gives them
+    variable p_length 0.17
+    variable p_length_min 0.15
+
     # device generators that the library may place
     variable devices [dict create \
         nfet     {sky130_fd_pr__nfet_01v8     0.42 0.15} \
@@ -99,6 +105,38 @@ proc at12t::whole_sites {width} {
         error "at12t: cell width $width um is not a whole number of $site_width um sites"
     }
     return $sites
+}
+
+# Return the logic cells' p-device length, or first set it from a value as
+# typed. A length below the minimum or off the grid is refused, judged as
+# typed, so 0.1499 is refused rather than drawn at 0.15 um.
+proc at12t::p_length {args} {
+    variable p_length
+    variable p_length_min
+    if {[llength $args] > 1} {
+        error "at12t: p_length takes at most one length, got '$args'"
+    }
+    if {[llength $args] == 0} {
+        return $p_length
+    }
+    set typed [string trim [lindex $args 0]]
+    if {$typed eq ""} {
+        error "at12t: p-device length is missing"
+    }
+
+    # read decimal notation only: Tcl would take 0x10 as hex and Inf as a number
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $typed]} {
+        error "at12t: p-device length must be a decimal number, got '$typed'"
+    }
+    scan $typed %f value
+    if {abs($value) == Inf} {
+        error "at12t: p-device length '$typed' is not a finite number"
+    }
+    if {$value < $p_length_min - 1e-9} {
+        error "at12t: p-device length $typed um is below the $p_length_min um minimum"
+    }
+    set p_length [ongrid $value "p-device length"]
+    return $p_length
 }
 
 # Tracks
@@ -391,6 +429,33 @@ proc at12t::open_drain {parameters} {
     set half_y [expr {$w / 2.0 - $diff_overlap_cont}]
     return [list [expr {$centre - $half_x}] [expr {$y - $half_y}] \
         [expr {$centre + $half_x}] [expr {$y + $half_y}]]
+}
+
+# Keep the schematic of the cell being drawn. Each row is {name drain gate
+# source body kind w l}, with kind one of the template's devices, so that
+# the schematic names the same models and sizes that the layout draws.
+proc at12t::schematic {script rows} {
+    variable cell
+    variable ports
+    variable schematics
+    variable devices
+    set lines [list "* $cell schematic, written by $script" \
+        "* generated file: change the generator and draw the cell again (make views)" "" \
+        ".subckt $cell [join $ports]"]
+    foreach row $rows {
+        if {[llength $row] != 8} {
+            error "at12t: schematic row '$row' of $cell needs name drain gate source body kind w l"
+        }
+        lassign $row name drain gate source body kind w l
+        if {![dict exists $devices $kind]} {
+            error "at12t: unknown device kind '$kind' in the schematic of $cell"
+        }
+        set w [format %g [ongrid $w "$kind width"]]
+        set l [format %g [ongrid $l "$kind length"]]
+        lappend lines "X$name $drain $gate $source $body [lindex [dict get $devices $kind] 0] w=$w l=$l"
+    }
+    lappend lines ".ends"
+    dict set schematics $cell "[join $lines \n]\n"
 }
 
 # Draw a poly contact with its poly pad and li1 pad; ext gives the poly

@@ -22,7 +22,9 @@ proc kit_compare_test::cells {} {
         [cell ideal_inv A Y invert A] \
         [cell ideal_buf A X follow A] \
         [cell ideal_nand4 {A B C D} Y invert {A D}] \
-        [cell ideal_stack A Y invert A]]
+        [cell ideal_stack A Y invert A] \
+        [dict merge [cell ideal_wired A Y invert A] [dict create \
+            dc_name ideal_wired_dc dc_netlist [file join $kit_compare_test::cases ideal_wired_dc.spice]]]]
 }
 
 # Run the ideal cells once at both supplies, as the bench runs its corners
@@ -345,6 +347,34 @@ tcltest::test compare-leak-stack {a node held only by a 1T over 1T stack leaks e
     set report
 } -result {tt 0 ok tt 1 ok ss 0 ok ss 1 ok}
 
+tcltest::test compare-leak-wired {1.8 fA of a cell with 0.5 ohm supply wires is read to 1e-4 from its netlist without them} -body {
+    set report {}
+    foreach {corner vdd} $kit_compare_test::corners {
+        set figures [dict get [kit_compare_test::figures $corner] ideal_wired leakage]
+        dict for {state power} $figures {
+            lappend report $corner $state [kit_compare_test::near $power [expr {$vdd ** 2 / 1e15}] 1e-4]
+        }
+    }
+    set report
+} -result {tt 0 ok tt 1 ok ss 0 ok ss 1 ok}
+
+tcltest::test compare-deck-leak-own {a cell's leakage is read from an instance of its own} -body {
+    kit_compare_test::ideal_run
+    set text [dict get $kit_compare_test::decks ss text]
+    list [regexp -line {^vk1d_vpwr k1d_vpwr 0 1.6$} $text] [regexp -line {^vk1d_a k1d_a 0 dc 0$} $text] \
+        [regexp -line {^let k1_s0_supply = -i\(vk1d_vpwr\)$} $text] \
+        [regexp -line {^let k1_s0_inputs = -\(i\(vk1d_a\)\)$} $text] \
+        [regexp -line {^let k1_s0_ground = i\(vk1d_vgnd\)$} $text] \
+        [regexp -line {^alter vk1d_a dc = 1.6$} $text]
+} -result {1 1 1 1 1 1}
+
+tcltest::test compare-deck-leak-dc {a cell with a netlist without wires takes its leakage from that netlist} -body {
+    kit_compare_test::ideal_run
+    set text [dict get $kit_compare_test::decks tt text]
+    list [regexp -line {^\.include .*/ideal_wired_dc\.spice$} $text] \
+        [regexp -line -inline {^xk6d .*$} $text] [regexp -line -inline {^xk6 .*$} $text]
+} -result {1 {{xk6d k6d_a k6d_y k6d_vpwr k6d_vgnd k6d_vpwr k6d_vgnd ideal_wired_dc}} {{xk6 k6_a k6_y k6_vpwr k6_vgnd k6_vpwr k6_vgnd ideal_wired}}}
+
 # Results that must not pass
 
 tcltest::test compare-parse-clean {the ideal run prints every result exactly once} -body {
@@ -557,3 +587,55 @@ tcltest::test compare-commit-note {the run's commit note never names the page, g
 tcltest::test compare-option-unknown {an unknown option fails with the usage} -body {
     kit_compare::main {--corner tt}
 } -returnCodes error -match glob -result "kit_compare: unknown option '--corner'*usage:*"
+
+# Configuration without wire resistance
+
+proc kit_compare_test::config_copy {text} {
+    variable scratch
+    file mkdir $scratch
+    set path [file join $scratch config.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set out [kit_compare::dc_config $path [file join $scratch dc.toml]]
+    return [kit_compare::read_text $out copy]
+}
+
+tcltest::test compare-dc-config {the copy says parasitics = "c" in place of "rc" and keeps every other line} -body {
+    set text [kit_compare_test::config_copy "include = \"x.toml\"\n\[library\]\ncells = \[\"a\"\]\nparasitics = \"rc\"\n"]
+    lrange [split $text \n] 2 end
+} -result {{include = "x.toml"} {[library]} {cells = ["a"]} {parasitics = "c"} {}}
+
+tcltest::test compare-dc-config-none {a configuration without a parasitics line fails} -body {
+    kit_compare_test::config_copy "\[library\]\ncells = \[\"a\"\]\n"
+} -returnCodes error -match glob -result "kit_compare: * needs one line parasitics = \"rc\"*"
+
+tcltest::test compare-dc-config-c {a configuration that already extracts without resistance fails} -body {
+    kit_compare_test::config_copy "\[library\]\nparasitics = \"c\"\n"
+} -returnCodes error -match glob -result "kit_compare: * needs one line parasitics = \"rc\"*"
+
+tcltest::test compare-dc-config-two {a configuration with two parasitics lines fails} -body {
+    kit_compare_test::config_copy "\[library\]\nparasitics = \"rc\"\n\[\[cell\]\]\nparasitics = \"rc\"\n"
+} -returnCodes error -match glob -result "kit_compare: * needs one line parasitics = \"rc\"*"
+
+tcltest::test compare-dc-config-missing {a missing configuration fails} -body {
+    kit_compare::dc_config [file join $kit_compare_test::scratch nokit.toml] [file join $kit_compare_test::scratch x.toml]
+} -returnCodes error -match glob -result "kit_compare: configuration */nokit.toml does not exist"
+
+# States named as leaking more than the factor
+
+proc kit_compare_test::leak_row {cell ours kit} {
+    return [dict create kind leakage cell $cell where "A = 1, tt" ours $ours kit $kit]
+}
+
+tcltest::test compare-over-factor {a state just past 2 times the kit's is named and one at 2 times is not} -body {
+    set rows [list [kit_compare_test::leak_row a 2.001e-12 1e-12] [kit_compare_test::leak_row b 2e-12 1e-12] \
+        [dict create kind area cell c where "" ours 9 kit 1]]
+    lmap row [kit_compare::over_factor $rows leakage 2] {dict get $row cell}
+} -result {a}
+
+tcltest::test compare-over-factor-order {every state past the factor is named, in the order given} -body {
+    set rows [list [kit_compare_test::leak_row b 5e-12 1e-12] [kit_compare_test::leak_row a 3e-12 1e-12]]
+    list [lmap row [kit_compare::over_factor $rows leakage 2] {dict get $row cell}] \
+        [lmap row [kit_compare::over_factor [lreverse $rows] leakage 2] {dict get $row cell}]
+} -result {{b a} {a b}}

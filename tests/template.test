@@ -203,3 +203,59 @@ foreach name [at12t::known_cells] {
             [expr {($y2 - $y1) * $at12t::grid}]
     } -result {0 4.08}
 }
+
+# p-device length of the logic cells
+
+# Set a length, return what was set or the error, and put the old one back
+proc p_length_try {value} {
+    set saved [at12t::p_length]
+    set code [catch {at12t::p_length $value} result]
+    at12t::p_length $saved
+    return [list $code $result]
+}
+
+tcltest::test p-length-minimum {0.15 um, the minimum, is kept} -body {
+    p_length_try 0.15
+} -result {0 0.150}
+
+tcltest::test p-length-below {a length 5 nm under the minimum is refused} -body {
+    p_length_try 0.145
+} -result {1 {at12t: p-device length 0.145 um is below the 0.15 um minimum}}
+
+tcltest::test p-length-below-as-typed {0.1499 um is refused, not rounded up to 0.15 um} -body {
+    p_length_try 0.1499
+} -result {1 {at12t: p-device length 0.1499 um is below the 0.15 um minimum}}
+
+tcltest::test p-length-off-grid {a length 2.5 nm off the grid is refused} -body {
+    p_length_try 0.1725
+} -result {1 {at12t: p-device length 0.1725 um is off the 0.005 um grid}}
+
+tcltest::test p-length-on-grid {a length on the grid past the minimum is kept} -body {
+    p_length_try 0.175
+} -result {0 0.175}
+
+tcltest::test p-length-garbled {a garbled length is refused} -body {
+    p_length_try 0.17x
+} -result {1 {at12t: p-device length must be a decimal number, got '0.17x'}}
+
+tcltest::test p-length-hex {a hex length, which Tcl would read, is refused} -body {
+    p_length_try 0x1
+} -result {1 {at12t: p-device length must be a decimal number, got '0x1'}}
+
+tcltest::test p-length-infinite {a length that overflows a double is refused} -body {
+    p_length_try 1e400
+} -result {1 {at12t: p-device length '1e400' is not a finite number}}
+
+tcltest::test p-length-empty {an empty length fails as missing} -body {
+    p_length_try ""
+} -result {1 {at12t: p-device length is missing}}
+
+tcltest::test p-length-two {two lengths at once are refused} -body {
+    at12t::p_length 0.17 0.18
+} -returnCodes error -result {at12t: p_length takes at most one length, got '0.17 0.18'}
+
+tcltest::test p-length-kept {a refused length leaves the template's length as it was} -body {
+    set before [at12t::p_length]
+    catch {at12t::p_length 0.145}
+    expr {[at12t::p_length] eq $before}
+} -result 1

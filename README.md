@@ -6,17 +6,19 @@ The library now holds the row template, four central row cells, the delay genera
 
 ## Cells
 
-| Cell | Function | Sites | Size (um) | Devices (W in um, L = 0.15 um) |
+| Cell | Function | Sites | Size (um) | Devices (W in um; n L = 0.15 um, p L = 0.17 um) |
 |---|---|---|---|---|
 | at12t_inv_1 | Y = !A | 3 | 1.38 x 4.08 | n 0.65, p 1.00 |
-| at12t_buf_2 | X = A | 4 | 1.84 x 4.08 | input n 0.42, p 0.65; output 2 x n 0.65, 2 x p 1.00 |
+| at12t_buf_2 | X = A | 4 | 1.84 x 4.08 | input n 0.65, p 1.00; output 2 x n 0.65, 2 x p 1.00 |
 | at12t_nand4_1 | Y = !(A & B & C & D) | 5 | 2.30 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
 | at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
 | at12t_dlyr_m | Y = A, rising edge delayed 2.00 ns at tt | 28 | 12.88 x 4.08 | 22 devices, Mn2 W = 0.61 um, L = 4.52 um in 4 segments (see `doc/dlyr.md`) |
 
-Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8, where the PDK's cells use pfet_01v8_hvt. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells.
+Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells.
 
-buf_2's input stage has about a third of the output stage's gate width (1.07 um against 3.30 um), so it drives its own load at a fanout of about 3. Its source is shared with the first output finger, and that finger's wider diffusion steps back 0.075 um from the input gate.
+The length was picked from a sweep of extracted inv_1 and nand4_1 from 0.15 to 0.20 um against the PDK's cells (`make p-length`, `doc/p_length.rst`), as the longest whose rise delay stays at or below the PDK cell's at tt and ss. At 0.18 um inv_1 rises 0.1 ps later than the PDK's inverter at tt, and nand4_1 would need six sites. The cells still leak more than twice as much as the PDK's when a p device is off: up to 8 times at tt and 236 times at ss, 100 C, where the high-threshold device gains most. No length up to 0.20 um reaches twice the PDK's leakage at ss while it keeps the rise delay, so this stays an open row in `signoff/pending`.
+
+buf_2's input stage is as wide as one finger of its output stage (n 0.65 um, p 1.00 um), so its A pin loads its driver with 2.96 fF at tt, 1.54 times the PDK's buf_2 (`make compare`). A narrower stage needs a step in each diffusion strip, 0.075 um from its own gate and 0.25 um from the wider output gate, and at a p length of 0.17 um that step does not fit in four sites. The full-width stage keeps the cell at the PDK's width. Every gate sits on one contacted pitch of 0.44 um, and the input stage shares its supply contact with the first output finger.
 
 In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells.
 
@@ -69,7 +71,7 @@ The generator refuses the inputs below before anything is drawn, and `make dlyr`
 
 ## Row template
 
-The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and the procedures that draw rails, wells, implants, boundary, devices, poly contacts and pins, which every cell generator calls.
+The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and the procedures that draw rails, wells, implants, boundary, devices, poly contacts and pins, which every cell generator calls. Each logic cell's generator also writes its schematic from the template (`at12t::schematic`), so every file in `schematics/` is generated.
 
 | Item | Value |
 |---|---|
@@ -81,7 +83,8 @@ The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and
 | N-well | from y = 2.21 um to 0.19 um past the top edge, and 0.19 um past each side |
 | Implants | n+ from 0.19 um below the bottom edge to y = 2.21 um and p+ from there to 0.19 um past the top edge, across the whole cell |
 | Tap implants | a p+ island from 0.19 to 1.83 um and an n+ island from 2.59 to 3.89 um round the well ties, an n+ strip from -0.19 to 0.19 um across VGND and a p+ strip from 3.89 to 4.27 um across VPWR |
-| Diffusion contacts | 0.05 um from the gate (the standard-cell value of licon.11, which applies under areaid.standardc), so gates that share a contact sit at a 0.42 um pitch |
+| P-device length | 0.17 um for every logic cell (`at12t::p_length`); a length below 0.15 um or off the 0.005 um grid is refused. nand4_1 and buf_2 need it in 0.01 um steps, so that their n devices share the p devices' pitch |
+| Diffusion contacts | 0.05 um from the gate (the standard-cell value of licon.11, which applies under areaid.standardc), so gates that share a contact sit at a pitch of 0.27 um plus the gate length, 0.44 um for the p devices |
 | Body pins | VPB on the n-well, VNB on the p-well |
 | Boundary | areaid.standardc (81/4) over the whole cell |
 | Poly contacts | centred at least 0.32 um from a side edge, so that npc stays 0.27 um from a neighbour's |
@@ -96,12 +99,13 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 |---|---|
 | `make` or `make cells` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
 | `make dlyr L=3.2` | builds a delay cell with Mn2 3.2 um long, and a sign-off configuration for it, into `build/dlyr/NAME/` (see Delay cells of your own length) |
-| `make views` | builds, then copies the LEF files into `lef/` and the delay cells' schematics into `schematics/`, which are committed |
+| `make views` | builds, then copies the LEF files into `lef/` and the generated schematics into `schematics/`, which are committed |
 | `make test` | runs `make tcltest`, `make sizing` and `make signoff` in turn |
 | `make tcltest` | runs the Tcl tests in `tests/` under Magic and writes their report to `build/tcltest.out` |
 | `make signoff` | builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
 | `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
 | `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
+| `make p-length` | draws inv_1 and nand4_1 with their p devices from 0.15 to 0.20 um in `build/p_length/`, extracts and simulates them beside the PDK's cells and writes `doc/p_length.rst` |
 | `make nand4-word` | extracts at12t_nand4_1 and prints its output fall through one input and with the whole word switching (a design review run) |
 | `make clean` | removes `build/` |
 

@@ -76,7 +76,7 @@ With A high, S1 rests near the Mn3 floor and S2 one threshold below VPWR, so Mn4
 
 The conditions are tt at 25 and 125 C, ss at 1.6 V and 100 C, ff at 1.95 V and -40 C, and ss at 1.6 V and -40 C. The last is not among the specification's corners. It is run because the reduced-swing line has its least headroom there.
 
-The figures below come from `make sizing` on commit df0b6fb, with Mn2 0.61 um wide (155 s on two cores). The chains run about a third longer than their slowest 42 stages at each corner (4, 6 and 3 ns at tt, ss and ff), and their last stage must have settled by then.
+The figures below come from `make sizing` on commit df0b6fb, with Mn2 0.61 um wide (155 s on two cores), except those of the chains and the tracking, which come from `make sizing` on the commit that lengthened the logic cells' p devices to 0.17 um (see Chains). The chains run at least a fifth longer than their slowest 42 stages at each corner (4, 6 and 3 ns at tt, ss and ff), and their last stage must have settled by then.
 
 ### Sweep
 
@@ -115,43 +115,45 @@ These come from the same run. The planning study traced overshoots of this size 
 
 ### Chains
 
-The datapath reference is a chain of at12t_nand4_1 schematics switching through D, the slowest input, with A, B and C high, each stage loaded by the next and the last by one more nand4_1. The 22-stage delay is read at the 22nd stage of the 42-stage chain, which sees the same load. These figures agree with the planning study's chain within 1 ps.
+The datapath reference is a chain of at12t_nand4_1 schematics switching through D, the slowest input, with A, B and C high, each stage loaded by the next and the last by one more nand4_1. The 22-stage delay is read at the 22nd stage of the 42-stage chain, which sees the same load. The chain uses the committed schematic, so its p devices are at the library's length of 0.17 um. At 0.15 um, as in the planning study, the chain was 9% faster (1.459 against 1.602 ns for 22 stages at tt, 25 C).
 
 | Condition | 22 stages (ns) | 42 stages (ns) |
 |---|---|---|
-| tt, -40 C | 1.378 | 2.627 |
-| tt, 0 C | 1.429 | 2.726 |
-| tt, 25 C | 1.459 | 2.784 |
-| tt, 50 C | 1.488 | 2.839 |
-| tt, 75 C | 1.515 | 2.890 |
-| tt, 100 C | 1.539 | 2.937 |
-| tt, 125 C | 1.560 | 2.978 |
-| ss, 1.6 V, 100 C | 2.300 | 4.393 |
-| ss, 1.6 V, -40 C | 2.139 | 4.085 |
-| ff, 1.95 V, -40 C | 1.072 | 2.044 |
+| tt, -40 C | 1.510 | 2.880 |
+| tt, 0 C | 1.568 | 2.992 |
+| tt, 25 C | 1.602 | 3.056 |
+| tt, 50 C | 1.633 | 3.117 |
+| tt, 75 C | 1.662 | 3.173 |
+| tt, 100 C | 1.689 | 3.224 |
+| tt, 125 C | 1.712 | 3.269 |
+| ss, 1.6 V, 100 C | 2.529 | 4.832 |
+| ss, 1.6 V, -40 C | 2.376 | 4.539 |
+| ff, 1.95 V, -40 C | 1.101 | 2.099 |
 
 ### Tracking
 
 The bench interpolates the length that matches each chain at tt and 25 C, within the four-segment range, and simulates that cell at every condition. Tracking error is (cell - chain) / chain.
 
-| Condition | 22 stages, L = 3.555 um | 42 stages, L = 6.680 um |
+| Condition | 22 stages, L = 3.945 um | 42 stages, L = 7.220 um |
 |---|---|---|
-| tt, -40 C | +9.2% | +2.2% |
-| tt, 0 C | +1.8% | -0.2% |
-| tt, 25 C | -0.1% | +0.1% |
-| tt, 50 C | -0.7% | +0.9% |
-| tt, 75 C | -0.7% | +2.1% |
-| tt, 100 C | -0.2% | +3.3% |
-| tt, 125 C | +0.7% | +4.6% |
-| ss, 1.6 V, 100 C | +8.8% | +6.8% |
-| ss, 1.6 V, -40 C | +148.9% | +83.2% |
-| ff, 1.95 V, -40 C | -16.4% | -16.4% |
+| tt, -40 C | +8.1% | +1.5% |
+| tt, 0 C | +1.5% | -0.4% |
+| tt, 25 C | +0.0% | +0.0% |
+| tt, 50 C | -0.3% | +1.0% |
+| tt, 75 C | -0.0% | +2.2% |
+| tt, 100 C | +0.7% | +3.5% |
+| tt, 125 C | +1.8% | +4.8% |
+| ss, 1.6 V, 100 C | +8.3% | +6.2% |
+| ss, 1.6 V, -40 C | +133.9% | +74.6% |
+| ff, 1.95 V, -40 C | -10.7% | -10.6% |
 
 | Ratio against tt, 25 C | Cell, 22 stages | Chain, 22 stages | Cell, 42 stages | Chain, 42 stages |
 |---|---|---|---|---|
-| ss, 100 C | 1.715 | 1.576 | 1.683 | 1.578 |
-| ss, -40 C | 3.651 | 1.466 | 2.686 | 1.467 |
-| ff, -40 C | 0.614 | 0.735 | 0.613 | 0.734 |
+| ss, 100 C | 1.711 | 1.579 | 1.679 | 1.581 |
+| ss, -40 C | 3.471 | 1.484 | 2.593 | 1.485 |
+| ff, -40 C | 0.614 | 0.687 | 0.613 | 0.687 |
+
+The slower p devices lengthen the matched cells from 3.555 and 6.680 um to 3.945 and 7.220 um. They slow the chain less at ff than at tt, so the chain's ff/tt ratio falls from 0.735 to 0.687 and the cell's ff error shrinks from -16.4% to -10.7%, still past the limit.
 
 ### Width of Mn2
 
@@ -165,7 +167,7 @@ Mn2's width moves the ff/tt ratio, as the planning study found. Each row below i
 | 2.0 | 6 | 6.920 | 13.8 | 0.639, 0.644 | 1.651, 1.613 | +15.3% | -23.2% | no |
 | 3.0 | 6 | 6.890 | 20.7 | 0.643, 0.648 | 1.645, 1.606 | +15.8% | -37.4% | no |
 
-The chains' ratios are 0.735 and 0.734 at ff and 1.576 and 1.578 at ss. The sweeps were `--lengths` 0.15 um and the main run's lengths from 0.9 to 8.5 um scaled by W / 0.65 for 0.42 and 1.0 um (`--segments 6` and `7`), and unscaled with `--segments 6` for 2.0 and 3.0 um, so that the slowest cell still settles within the 16 ns high phase at ss.
+The chains' ratios in that run, with the nand4_1 p devices at 0.15 um, were 0.735 and 0.734 at ff and 1.576 and 1.578 at ss. The sweeps were `--lengths` 0.15 um and the main run's lengths from 0.9 to 8.5 um scaled by W / 0.65 for 0.42 and 1.0 um (`--segments 6` and `7`), and unscaled with `--segments 6` for 2.0 and 3.0 um, so that the slowest cell still settles within the 16 ns high phase at ss.
 
 Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no width reaches the chain's 0.735. It helps the ss ratio more. The cost grows fast. The matched length grows a little with W, so the gate area of Mn2 grows faster than W, and from 2 um up the minimum-width resets can no longer recharge the string in a short low phase, so a 0.3 ns low phase shortens the next delay by up to 37%. Past 0.615 um two rows of segments no longer fit under the template's n-well edge (see Departures from the template). Mn2 is therefore 0.61 um wide, the widest on the grid that fits. The first layout used 0.65 um with the n-well edge raised over the string, and 0.61 um costs 0.002 to 0.004 in the ff/tt ratio.
 
@@ -180,17 +182,17 @@ Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no
 | Output above VGND when low | at most 50 mV | 0.1 mV | yes |
 | Change after 1 ns low | -5% to +5% | -1.06% | yes |
 | Change of a settled start | -1% to +1% | +1.70% (ss, -40 C) | no |
-| Tracking, 25 to 125 C, 22 stages | -10% to +10% | -0.7% | yes |
-| Tracking, 25 to 125 C, 42 stages | -10% to +10% | +4.6% | yes |
-| Tracking, -40 and 0 C, 22 stages | -10% to +10% | +9.2% | yes |
-| Tracking, -40 and 0 C, 42 stages | -10% to +10% | +2.2% | yes |
-| Corner ratios against the chain's, 22 stages | -10% to +10% | +149.1% (ss, -40 C) | no |
-| Corner ratios against the chain's, 42 stages | -10% to +10% | +83.1% (ss, -40 C) | no |
+| Tracking, 25 to 125 C, 22 stages | -10% to +10% | +1.8% | yes |
+| Tracking, 25 to 125 C, 42 stages | -10% to +10% | +4.8% | yes |
+| Tracking, -40 and 0 C, 22 stages | -10% to +10% | +8.1% | yes |
+| Tracking, -40 and 0 C, 42 stages | -10% to +10% | +1.5% | yes |
+| Corner ratios against the chain's, 22 stages | -10% to +10% | +133.9% (ss, -40 C) | no |
+| Corner ratios against the chain's, 42 stages | -10% to +10% | +74.6% (ss, -40 C) | no |
 
 The corner ratio limit is the project's own, the tracking figure applied to the ratios. The bench fails when a figure misses without a `library:sizing:` row in `signoff/pending`, or when a met figure still has one. The three misses are listed there with their values.
 
-- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.65 times as slow as at tt against the chain's 1.47. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
-- At ff and -40 C the cell is 16.4% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.8% of the chain.
+- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.47 times as slow as at tt against the chain's 1.48. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
+- At ff and -40 C the cell is 10.7% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.3% of the chain.
 - Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). An lvt Mn3 narrowed the 22-stage error at -40 C by about 8 points at a cost of about 3 points at ss, and none moved the ff ratio past 0.62. These runs are not committed.
 
 ## Layout
@@ -273,6 +275,19 @@ Wire resistance slows the rise by 3.7% at ss, 6.0% at tt and 9.0% at ff, enough 
 
 The least low time of the delay cell is 1 ns. After a 1 ns low phase the next rise of dlyr_m comes at most 0.14% early at the specification's corners (the recovery rows, which allow 5%), and after 0.3 ns low the sizing study finds at most -0.30% at 4.5 um and -2.78% at 10 um at the specification's corners, and -0.69% and -5.20% at ss, 1.6 V, -40 C (see Sweep). A pipeline whose request line stays low for 1 ns or more between tokens gets the calibrated delay.
 
+### Leakage
+
+The delay cell keeps its own devices at the lengths of its sizing: its p devices are pfet_01v8 at 0.15 um, not at the logic cells' 0.17 um, and Mn2, Mn5 and the resets are low-threshold or long devices. It therefore leaks far more than the kit's delay gates. The table gives the leakage power (VDD times the current drawn from VPWR at the operating point) of at12t_dlyr_m and of three sky130_fd_sc_hd__dlygate4sd3_1 in series, the kit's nearest delay of about 2 ns, on the comparison page's bench. It comes from `tclsh benches/dlyr_leakage.tcl` on commit a49644b with the present working tree, which reads the leakage from netlists extracted without wire resistance and the rise from those with it.
+
+| Corner | Cell | A low (pW) | A high (pW) | Rise (ns) |
+|---|---|---|---|---|
+| tt, 1.8 V, 25 C | at12t_dlyr_m | 931 | 1098 | 2.002 |
+| tt, 1.8 V, 25 C | 3 x dlygate4sd3_1 | 12.1 | 16.6 | 1.822 |
+| ss, 1.6 V, 100 C | at12t_dlyr_m | 6060 | 7394 | 3.326 |
+| ss, 1.6 V, 100 C | 3 x dlygate4sd3_1 | not simulated | not simulated | |
+
+At tt the delay cell leaks 77 times as much as the kit's chain with A low and 66 times with A high. The kit's gate cannot be simulated at ss, 1.6 V, 100 C, because ngspice stops on a BSIM4 parameter check of its pfet_01v8_hvt (Dsub and Pclm negative in the model bin phighvt_model.46). The second sizing round weighs this figure against the delay.
+
 ## What remains
 
 The next steps move these figures and are not run yet.
@@ -280,4 +295,4 @@ The next steps move these figures and are not run yet.
 - The extracted rising delay at 0.15 um must stay at most 0.8 ns. It is 0.518 ns with wire resistance (see Departures from the template), from a `make dlyr` run that CI does not repeat. The calibration sweep will measure it in CI.
 - The drawn Mn2 string and its resets add capacitance on every joint, more for segments under 0.66 um, whose contacts are spread to 0.94 um. The segment rule and the reset sizes are checked again on the extracted netlists of the calibration sweep.
 - The calibration table maps L to the extracted delay at tt and 25 and 125 C, and the cells dlyr_s, dlyr_m and dlyr_l are picked from it.
-- The ff margin of a bundled stage has to carry the -16.4% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
+- The ff margin of a bundled stage has to carry the -10.7% found here. The locked stage_margin_fast row is a stretch row for that reason. A stage run at ss and -40 C would need far more margin, and no bench runs it.
