@@ -277,7 +277,7 @@ The least low time of the delay cell is 1 ns. After a 1 ns low phase the next ri
 
 ### Leakage
 
-The delay cell keeps its own devices at the lengths of its sizing: its p devices are pfet_01v8 at 0.15 um, not at the logic cells' 0.17 um, and Mn2, Mn5 and the resets are low-threshold or long devices. It therefore leaks far more than the kit's delay gates. The table gives the leakage power (VDD times the current drawn from VPWR at the operating point) of at12t_dlyr_m and of three sky130_fd_sc_hd__dlygate4sd3_1 in series, the kit's nearest delay of about 2 ns, on the comparison page's bench. It comes from `tclsh benches/dlyr_leakage.tcl` on commit 89ad04a, which reads the leakage from netlists extracted without wire resistance and the rise from those with it.
+The delay cell keeps its own devices at the lengths of its sizing: its p devices, the resets among them, are pfet_01v8 at 0.15 um, not at the logic cells' 0.17 um, and Mn2, Mn3 and Mn5 are low-threshold devices. It therefore leaks far more than the kit's delay gates. The table gives the leakage power (VDD times the current drawn from VPWR at the operating point) of at12t_dlyr_m and of three sky130_fd_sc_hd__dlygate4sd3_1 in series, the kit's nearest delay of about 2 ns, on the comparison page's bench. It comes from `tclsh benches/dlyr_leakage.tcl` on commit 89ad04a, which reads the leakage from netlists extracted without wire resistance and the rise from those with it.
 
 | Corner | Cell | A low (pW) | A high (pW) | Rise (ns) |
 |---|---|---|---|---|
