@@ -225,6 +225,15 @@ proc kit_compare::liberty_when {inputs state} {
     }] &]
 }
 
+# Return {lines connections}: an instance's own VPWR and VGND sources, and
+# its supply and body pins on them
+proc kit_compare::supplies {prefix vdd} {
+    set lines [list "v${prefix}_vpwr ${prefix}_vpwr 0 [si $vdd]" "v${prefix}_vgnd ${prefix}_vgnd 0 0"]
+    set connections [dict create VPWR ${prefix}_vpwr VPB ${prefix}_vpwr \
+        VGND ${prefix}_vgnd VNB ${prefix}_vgnd]
+    return [list $lines $connections]
+}
+
 # Return {text keys instances}: one instance for each arc, each with its
 # own supply, ground and input sources. The first arc of a cell also holds
 # that cell's leakage states.
@@ -277,10 +286,8 @@ proc kit_compare::deck {corner cells} {
             }
             set prefix k[incr index]
             lappend lines "* $prefix: $name through $arc"
-            lappend lines "v${prefix}_vpwr ${prefix}_vpwr 0 [si $vdd]"
-            lappend lines "v${prefix}_vgnd ${prefix}_vgnd 0 0"
-            set connections [dict create VPWR ${prefix}_vpwr VPB ${prefix}_vpwr \
-                VGND ${prefix}_vgnd VNB ${prefix}_vgnd]
+            lassign [supplies $prefix $vdd] supply_lines connections
+            lappend lines {*}$supply_lines
             foreach input $inputs {
                 set node ${prefix}_[string tolower $input]
                 dict set connections $input $node
@@ -310,10 +317,8 @@ proc kit_compare::deck {corner cells} {
                 set leak_netlist [expr {[dict exists $cell dc_netlist] ? [dict get $cell dc_netlist] : [dict get $cell netlist]}]
                 set leak_ports [subckt_ports $leak_netlist $leak_name]
                 lappend lines "* $leak: $name for its leakage, from [file tail $leak_netlist]"
-                lappend lines "v${leak}_vpwr ${leak}_vpwr 0 [si $vdd]"
-                lappend lines "v${leak}_vgnd ${leak}_vgnd 0 0"
-                set connections [dict create VPWR ${leak}_vpwr VPB ${leak}_vpwr \
-                    VGND ${leak}_vgnd VNB ${leak}_vgnd]
+                lassign [supplies $leak $vdd] supply_lines connections
+                lappend lines {*}$supply_lines
                 foreach input $inputs {
                     set node ${leak}_[string tolower $input]
                     dict set connections $input $node
