@@ -233,10 +233,13 @@ proc p_length::page {rows results sizes pick run} {
     lappend out "This page draws at12t_inv_1 and at12t_nand4_1 with their p devices at\
         each length from [lindex [dict keys $rows] 0] to [lindex [dict keys $rows] end] um\
         (sky130_fd_pr__pfet_01v8; the n devices stay at 0.15 um), extracts each\
-        with ``signoff extract`` and wire resistance, and simulates it beside\
-        sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand4_1 on the bench of\
-        the kit comparison page, at the [join $corners { and }] corners. You can\
-        run it again with ``make p-length``." ""
+        with ``signoff extract``, and simulates it beside sky130_fd_sc_hd__inv_1\
+        and sky130_fd_sc_hd__nand4_1 on the bench of the kit comparison page,\
+        at the [join $corners { and }] corners. The delays come from netlists\
+        with wire resistance. The leakage comes from netlists extracted without\
+        it, because at DC the wires carry no drop worth a fA, and a wire under\
+        an ohm on a node at 1.8 V blurs the supply's current by about 1 fA in\
+        double precision. You can run it again with ``make p-length``." ""
     lappend out "The aim is leakage within [format %g $leak_aim] times the kit's cell's in every\
         input state, with a rise delay (at12t_nand4_1 through D) no longer than\
         the kit's cell's, at every corner. The sweep picks, among the lengths\

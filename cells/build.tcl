@@ -80,17 +80,20 @@ proc at12t::build_main {argv} {
     }
 
     # a study of the logic cells at another p-device length draws into
-    # folders of its own, never into those that the check rebuilt reads
+    # folders of its own, never into the committed views or the built ones
+    # that the check rebuilt compares with them
     if {[dict exists $options --p-length]} {
         if {[dict exists $options --dlyr]} {
             error "at12t: --p-length goes with the logic cells, not with --dlyr"
         }
-        foreach {option library} {--gds build/gds --lef build/lef --schematics build/schematics} {
+        foreach {option library} {--gds {build/gds} --lef {build/lef lef} --schematics {build/schematics schematics}} {
             if {![dict exists $options $option]} {
                 error "at12t: --p-length needs $option, a folder of the study's own"
             }
-            if {[file normalize [dict get $options $option]] eq [file normalize $library]} {
-                error "at12t: --p-length draws into a study's folder, not $library"
+            foreach folder $library {
+                if {[file normalize [dict get $options $option]] eq [file normalize [file join $::at12t_root $folder]]} {
+                    error "at12t: --p-length draws into a study's folder, not $folder"
+                }
             }
         }
         p_length [dict get $options --p-length]

@@ -16,7 +16,12 @@ failed and a Tcl test that cannot pass, came from a copy taken before the
 rows were removed and the test was listed in tests/misses. Rows 31 to 35
 come from a review of the delay cell repair, the calibration and the core
 cells, and rows 36 to 40 from a review of the delay cell's second sizing
-round, both held before those issues were filed. Each row gives a case that
+round, both held before those issues were filed. Rows 41 to 44 come from a
+review of the longer p devices, worked on the drawn change before it
+landed: a helper who had no part in the change built every cell at 0.15 to
+0.25 um, ran the drawn checks and every ordered pair of cells in both
+orientations through abutment, and compared the netlists with and without
+wire resistance. Each row gives a case that
 breaks the architecture as it stood, how severe it is, what was changed, and
 the test or run that covers it. Where that test does not exist yet, the row
 names the issue that builds it, and signoff/pending holds a
@@ -35,8 +40,9 @@ cells), *Routed block* (the central cells and fill in an OpenROAD block),
 *Stage bench* (margin of the routed stage and the dont_touch fault),
 *Second sizing round* (input load, leakage, joint overshoot, and tracking
 against extracted chains), *Calibration* (the calibration table and the
-delay cells at12t_dlyr_s and at12t_dlyr_l) and *Core cells* (inv_4, buf_8
-and tiehilo, and the routed stage grown to use every core cell).
+delay cells at12t_dlyr_s and at12t_dlyr_l), *Core cells* (inv_4, buf_8
+and tiehilo, and the routed stage grown to use every core cell) and
+*Leakage* (the logic cells' p devices at a longer channel).
 
 .. list-table::
    :header-rows: 1
@@ -540,3 +546,47 @@ and tiehilo, and the routed stage grown to use every core cell).
        a target of their own, and each figure names its run.
      - Not built yet: the timed CI run with the extracted chains, with
        *Second sizing round*.
+   * - 41
+     - buf_2 cannot be drawn at every length that the template accepts.
+       ``cells/build.tcl --p-length 0.16 ... at12t_buf_2`` exits 2 at 0.15
+       and 0.16 um, while inv_1 and nand4_1 build there.
+     - low
+     - buf_2 refuses a length under 0.17 um with its reason (its X bar has
+       no room between the inner node's pad and the far supply contact),
+       and the README's template table says so. The library draws at
+       0.17 um.
+     - tests/p_length.test, p-length-build-buf2-short, on *Leakage*.
+   * - 42
+     - A study at another p length could overwrite the committed views.
+       ``cells/build.tcl --p-length 0.20 --gds X --lef lef --schematics
+       schematics at12t_inv_1`` exited 0 and left lef/at12t_inv_1.lef and
+       schematics/at12t_inv_1.spice at 0.20 um.
+     - medium
+     - ``--p-length`` refuses lef/ and schematics/ as well as build/gds,
+       build/lef and build/schematics.
+     - tests/p_length.test, p-length-build-committed and
+       p-length-build-committed-lef, on *Leakage*.
+   * - 43
+     - The p-length refusals could be passed by. ``set at12t::p_length
+       0.12`` was read back unchecked, 0.14999999999 and 0.1500004 were
+       snapped to 0.150, and 1e300 was accepted.
+     - medium
+     - The length is checked each time it is read, judged as typed (a
+       hair under 0.15 um or off the grid is refused), and refused past
+       0.5 um.
+     - tests/template.test, p-length-read-checked,
+       p-length-below-by-a-hair, p-length-off-grid-by-a-hair and
+       p-length-past, on *Leakage*.
+   * - 44
+     - The README said that every extracted figure includes wire
+       resistance, while the leakage of the comparison and p-length pages
+       comes from netlists extracted without it.
+     - low
+     - The README and both pages say that leakage is read at the operating
+       point without wire resistance, and why. In the review's run (both
+       extractions of commit 89ad04a, an operating point without rshunt,
+       not committed) the two netlists held the same devices with the same
+       sizes and junction areas, and gave 100.019 and 100.016 pW for
+       nand4_1 with every input high at tt.
+     - tests/kit_compare.test, compare-leak-wired and
+       compare-deck-leak-dc, on *Leakage*.

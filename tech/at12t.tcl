@@ -39,6 +39,7 @@ namespace eval at12t {
     # cell's devices keep the lengths that its sizing gives them
     variable p_length 0.17
     variable p_length_min 0.15
+    variable p_length_max 0.5
 
     # device generators that the library may place
     variable devices [dict create \
@@ -108,18 +109,25 @@ proc at12t::whole_sites {width} {
 }
 
 # Return the logic cells' p-device length, or first set it from a value as
-# typed. A length below the minimum or off the grid is refused, judged as
-# typed, so 0.1499 is refused rather than drawn at 0.15 um.
+# typed. A length below the minimum, past the maximum or off the grid is
+# refused as typed, so 0.1499 is refused rather than drawn at 0.15 um, and
+# the length is checked again whenever it is read.
 proc at12t::p_length {args} {
     variable p_length
-    variable p_length_min
     if {[llength $args] > 1} {
         error "at12t: p_length takes at most one length, got '$args'"
     }
-    if {[llength $args] == 0} {
-        return $p_length
+    if {[llength $args] == 1} {
+        set p_length [p_length_checked [lindex $args 0]]
     }
-    set typed [string trim [lindex $args 0]]
+    return [p_length_checked $p_length]
+}
+
+proc at12t::p_length_checked {length} {
+    variable p_length_min
+    variable p_length_max
+    variable grid
+    set typed [string trim $length]
     if {$typed eq ""} {
         error "at12t: p-device length is missing"
     }
@@ -132,11 +140,17 @@ proc at12t::p_length {args} {
     if {abs($value) == Inf} {
         error "at12t: p-device length '$typed' is not a finite number"
     }
-    if {$value < $p_length_min - 1e-9} {
+    if {$value < $p_length_min} {
         error "at12t: p-device length $typed um is below the $p_length_min um minimum"
     }
-    set p_length [ongrid $value "p-device length"]
-    return $p_length
+    if {$value > $p_length_max} {
+        error "at12t: p-device length $typed um is past the $p_length_max um maximum"
+    }
+    set steps [expr {round($value / $grid)}]
+    if {abs($steps * $grid - $value) > 1e-9} {
+        error "at12t: p-device length $typed um is off the $grid um grid"
+    }
+    return [format %.3f [expr {$steps * $grid}]]
 }
 
 # Tracks

@@ -53,6 +53,21 @@ tcltest::test p-length-build-library-folder {--p-length refuses the library's LE
     p_length_test::build --p-length 0.19 --gds $folder/gds --lef build/lef --schematics $folder/s at12t_inv_1
 } -result {2 {at12t: --p-length draws into a study's folder, not build/lef}}
 
+tcltest::test p-length-build-committed {--p-length refuses the committed schematics folder} -body {
+    set folder $p_length_test::scratch
+    p_length_test::build --p-length 0.19 --gds $folder/gds --lef $folder/lef --schematics schematics at12t_inv_1
+} -result {2 {at12t: --p-length draws into a study's folder, not schematics}}
+
+tcltest::test p-length-build-committed-lef {--p-length refuses the committed LEF folder} -body {
+    set folder $p_length_test::scratch
+    p_length_test::build --p-length 0.19 --gds $folder/gds --lef lef --schematics $folder/s at12t_inv_1
+} -result {2 {at12t: --p-length draws into a study's folder, not lef}}
+
+tcltest::test p-length-build-buf2-short {buf_2 refuses a length under 0.17 um, where its X bar has no room} -body {
+    set folder $p_length_test::scratch/short
+    p_length_test::build --p-length 0.16 --gds $folder/gds --lef $folder/lef --schematics $folder/s at12t_buf_2
+} -result {2 {at12t: at12t_buf_2 has no room for its X bar between the inner node's pad and the far supply contact at a p-device length of 0.160 um; it needs 0.17 um or more}}
+
 tcltest::test p-length-build-no-schematics {--p-length without a schematic folder of its own is refused} -body {
     set folder $p_length_test::scratch
     p_length_test::build --p-length 0.19 --gds $folder/gds --lef $folder/lef at12t_inv_1

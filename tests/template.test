@@ -259,3 +259,29 @@ tcltest::test p-length-kept {a refused length leaves the template's length as it
     catch {at12t::p_length 0.145}
     expr {[at12t::p_length] eq $before}
 } -result 1
+
+tcltest::test p-length-below-by-a-hair {a length a hair under the minimum is refused, not snapped to it} -body {
+    p_length_try 0.14999999999
+} -result {1 {at12t: p-device length 0.14999999999 um is below the 0.15 um minimum}}
+
+tcltest::test p-length-off-grid-by-a-hair {a length 0.4 pm off the grid is refused, not snapped to it} -body {
+    p_length_try 0.1500004
+} -result {1 {at12t: p-device length 0.1500004 um is off the 0.005 um grid}}
+
+tcltest::test p-length-maximum {0.5 um, the maximum, is kept} -body {
+    p_length_try 0.5
+} -result {0 0.500}
+
+tcltest::test p-length-past {a length 5 nm past the maximum is refused} -body {
+    p_length_try 0.505
+} -result {1 {at12t: p-device length 0.505 um is past the 0.5 um maximum}}
+
+tcltest::test p-length-read-checked {a length set in the variable behind the procedure's back is refused when it is read} -body {
+    set saved $at12t::p_length
+    set at12t::p_length 0.12
+    try {
+        at12t::p_length
+    } finally {
+        set at12t::p_length $saved
+    }
+} -returnCodes error -result {at12t: p-device length 0.12 um is below the 0.15 um minimum}

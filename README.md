@@ -28,7 +28,7 @@ Each cell has the ports of its schematic in `schematics/`, in this order: inputs
 
 The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. The generator `at12t::dlyr L ?name?` in `cells/dlyr.tcl` draws a delay cell for a length of Mn2 and writes its schematic from the same template, so the committed `schematics/at12t_dlyr_*.spice` are generated files. `doc/dlyr.md` describes the circuit, the device sizes, the layout and the results.
 
-The delay cell keeps the template's n-well and implant edges at every length. Its low-threshold devices start 0.37 um above VGND, so their implant stays 0.19 um inside the cell, and Mn2 is 0.61 um wide, so its two rows of segments fit between there and 0.34 um below the n-well edge. Every extracted figure of the library includes wire resistance, because signoff extracts every cell with `parasitics = "rc"`.
+The delay cell keeps the template's n-well and implant edges at every length. Its low-threshold devices start 0.37 um above VGND, so their implant stays 0.19 um inside the cell, and Mn2 is 0.61 um wide, so its two rows of segments fit between there and 0.34 um below the n-well edge. Every extracted delay, level and energy figure of the library includes wire resistance, because signoff extracts every cell with `parasitics = "rc"`. Leakage is the exception: the comparison benches read it at the operating point from a netlist extracted without wire resistance, because at DC the wires carry no drop worth a fA, and a wire under an ohm on a node at 1.8 V blurs the supply's current by about 1 fA in double precision. On nand4_1 with every input high at tt the two netlists differ by about 2 fA in 100 pW.
 
 ## Delay cells of your own length
 
@@ -83,7 +83,7 @@ The template is one Tcl file, `tech/at12t.tcl`. It holds the constants below and
 | N-well | from y = 2.21 um to 0.19 um past the top edge, and 0.19 um past each side |
 | Implants | n+ from 0.19 um below the bottom edge to y = 2.21 um and p+ from there to 0.19 um past the top edge, across the whole cell |
 | Tap implants | a p+ island from 0.19 to 1.83 um and an n+ island from 2.59 to 3.89 um round the well ties, an n+ strip from -0.19 to 0.19 um across VGND and a p+ strip from 3.89 to 4.27 um across VPWR |
-| P-device length | 0.17 um for every logic cell (`at12t::p_length`); a length below 0.15 um or off the 0.005 um grid is refused. nand4_1 and buf_2 need it in 0.01 um steps, so that their n devices share the p devices' pitch |
+| P-device length | 0.17 um for every logic cell (`at12t::p_length`). A length below 0.15 um, past 0.5 um or off the 0.005 um grid is refused. nand4_1 and buf_2 need it in 0.01 um steps, so that their n devices share the p devices' pitch, and buf_2 needs 0.17 um or more, below which its output bar has no room between its inner node's contact and its far supply contact |
 | Diffusion contacts | 0.05 um from the gate (the standard-cell value of licon.11, which applies under areaid.standardc), so gates that share a contact sit at a pitch of 0.27 um plus the gate length, 0.44 um for the p devices |
 | Body pins | VPB on the n-well, VNB on the p-well |
 | Boundary | areaid.standardc (81/4) over the whole cell |
