@@ -241,7 +241,7 @@ proc p_length::page {rows results sizes pick run} {
         an ohm on a node at 1.8 V blurs the supply's current by about 1 fA in\
         double precision. You can run it again with ``make p-length``." ""
     lappend out "The aim is leakage within [format %g $leak_aim] times the kit's cell's in every\
-        input state, with a rise delay (at12t_nand4_1 through D) no longer than\
+        input state, with a rise delay (inv_1, and nand4_1 through D) no longer than\
         the kit's cell's, at every corner. The sweep picks, among the lengths\
         that keep every rise delay, the one whose worst leakage ratio is least." ""
     lassign $pick length meets

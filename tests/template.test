@@ -285,3 +285,22 @@ tcltest::test p-length-read-checked {a length set in the variable behind the pro
         set at12t::p_length $saved
     }
 } -returnCodes error -result {at12t: p-device length 0.12 um is below the 0.15 um minimum}
+
+# Schematic rows
+
+tcltest::test schematic-row {a schematic row names the template's model and its sizes} -setup {scratch 3} -body {
+    at12t::schematic tests/template.test {{MP1 Y A VPWR VPB pfet 1.00 0.170}}
+    lrange [split [dict get $at12t::schematics at12t_scratch_3] \n] 3 5
+} -result {{.subckt at12t_scratch_3 A Y VPWR VGND VPB VNB} {XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.17} .ends}
+
+tcltest::test schematic-row-short {a schematic row without its sizes is refused} -setup {scratch 3} -body {
+    at12t::schematic tests/template.test {{MP1 Y A VPWR VPB pfet}}
+} -returnCodes error -result {at12t: schematic row 'MP1 Y A VPWR VPB pfet' of at12t_scratch_3 needs name drain gate source body kind w l}
+
+tcltest::test schematic-row-kind {a schematic row of a device kind the template lacks is refused} -setup {scratch 3} -body {
+    at12t::schematic tests/template.test {{MP1 Y A VPWR VPB pfet_hvt 1.00 0.15}}
+} -returnCodes error -result {at12t: unknown device kind 'pfet_hvt' in the schematic of at12t_scratch_3}
+
+tcltest::test schematic-row-off-grid {a schematic length off the grid is refused} -setup {scratch 3} -body {
+    at12t::schematic tests/template.test {{MP1 Y A VPWR VPB pfet 1.00 0.1725}}
+} -returnCodes error -result {at12t: pfet length 0.1725 um is off the 0.005 um grid}
