@@ -132,13 +132,15 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 9b701f7 ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the five cells, and at12t_dlyr_m meets its five specification rows at every corner. What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 58a358f, with the logic cells' p devices at 0.17 um, ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the five cells, and at12t_dlyr_m meets its five specification rows at every corner. What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
 | routed | no placed and routed block yet |
 | logic, liberty, arcs | no Liberty or Verilog model yet |
 | spec | no at12t_dlyr_s or at12t_dlyr_l, no track bench and no stage bench yet |
+
+The project's own open rows include the logic cells' leakage, which is still up to 8 times the PDK cells' at tt and 236 times at ss (see Cells).
 
 ## Open items
 
@@ -148,14 +150,14 @@ The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 9b
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 9b701f7, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 272 s with wire resistance extracted for every cell. `make sizing` must stay under 3 minutes on two cores. It took 117 s in that run and 155 s in a run of its own on a busier machine. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` is not part of CI and took 18 s on commit 55c851a.
+A whole run of `.ci/run` on a clean clone of commit 58a358f, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 398 s. `make sizing` must stay under 3 minutes on two cores. It took 174 s in that run, close to the limit, against 117 to 165 s in earlier runs. What part of the rise comes from the nand4_1 chains with 0.17 um p devices and what part from the machine was not measured. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` and `make p-length` are not part of CI. They took 41 s on commit 89ad04a and 142 s on commit 71c87d9.
 
 | Stage | Time on two cores |
 |---|---|
-| Tcl tests (`make tcltest`) | 107 s |
-| `make sizing` | 117 s |
+| Tcl tests (`make tcltest`) | 161 s |
+| `make sizing` | 174 s |
 | Cells (`make cells`) | 5 s |
-| `signoff run`, four planted faults included | 43 s |
-| Whole run | 272 s |
+| `signoff run`, four planted faults included | 57 s |
+| Whole run | 398 s |
 
-A second run in the same way on commit 611f38f took 346 s (128 s in the Tcl tests, 152 s in `make sizing`, 6 s for the cells and 59 s in `signoff run`), so stage times on this machine vary by up to a third between runs.
+An earlier run in the same way on commit 212d3f5 took 363 s (135 s in the Tcl tests, 165 s in `make sizing`, 5 s for the cells and 58 s in `signoff run`), so stage times on this machine vary between runs.
