@@ -16,7 +16,9 @@ namespace eval kit_compare {
     variable step 1e-12
     variable rshunt 1e12
     variable level_margin 0.1
+    variable load_share 0.98
     variable even 0.05
+    variable parallel 2
 
     # Leakage operating points. A 1 TOhm shunt on every node, or the default
     # 1e-12 S gmin across every junction, passes about 1.8 pA at 1.8 V, as
@@ -55,6 +57,23 @@ namespace eval kit_compare {
     variable corners {
         tt {section tt vdd 1.8 temp 25}
         ss {section ss vdd 1.6 temp 100}
+    }
+
+    # Delay cell against a chain of the kit's delay gates. The chain runs at
+    # tt only, because ngspice stops at ss on a BSIM4 parameter check of the
+    # gate's long pfet_01v8_hvt (Dsub and Pclm negative in phighvt_model.46).
+    # The resets of Mn2's joints act only while A is low, so A makes one
+    # unmeasured cycle and is held fully low for rest before each rise, as on
+    # the dlyr bench; hold is the time A is fully high.
+    variable delay {
+        cell at12t_dlyr_m
+        gate sky130_fd_sc_hd__dlygate4sd3_1
+        stages 3
+        chain kit_dlygate4sd3_1_x3
+        corner tt
+        function {inputs A output Y sense follow arcs A side 1}
+        rest 20e-9
+        hold 16e-9
     }
 }
 
@@ -199,13 +218,40 @@ proc kit_compare::instance_line {name cell ports connections} {
     return "$name [join $nodes] $cell"
 }
 
-proc kit_compare::input_wave {vdd} {
+# Return the input cycle of the logic cells: high and low run from the
+# start of one ramp to the start of the next, and warm counts the
+# unmeasured cycles before the measured one
+proc kit_compare::logic_cycle {} {
     variable first_edge
     variable half_period
+    return [dict create first_edge $first_edge high $half_period low $half_period warm 0]
+}
+
+proc kit_compare::delay_cycle {} {
+    variable first_edge
     variable ramp
-    set fall [expr {$first_edge + $half_period}]
-    set points [list 0 0 $first_edge 0 [expr {$first_edge + $ramp}] $vdd \
-        $fall $vdd [expr {$fall + $ramp}] 0]
+    variable delay
+    return [dict create first_edge $first_edge high [expr {$ramp + [dict get $delay hold]}] \
+        low [expr {$ramp + [dict get $delay rest]}] warm 1]
+}
+
+# Return the measured cycle's rise, fall and stop times
+proc kit_compare::edges {cycle} {
+    set period [expr {[dict get $cycle high] + [dict get $cycle low]}]
+    set rise [expr {[dict get $cycle first_edge] + [dict get $cycle warm] * $period}]
+    set fall [expr {$rise + [dict get $cycle high]}]
+    return [dict create rise $rise fall $fall stop [expr {$fall + [dict get $cycle low]}]]
+}
+
+proc kit_compare::input_wave {vdd cycle} {
+    variable ramp
+    set points {0 0}
+    set start [dict get $cycle first_edge]
+    for {set count 0} {$count <= [dict get $cycle warm]} {incr count} {
+        set fall [expr {$start + [dict get $cycle high]}]
+        lappend points $start 0 [expr {$start + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0
+        set start [expr {$fall + [dict get $cycle low]}]
+    }
     return "dc 0 pwl([join [lmap value $points {si $value}]])"
 }
 
@@ -236,11 +282,10 @@ proc kit_compare::supplies {prefix vdd} {
 
 # Return {text keys instances}: one instance for each arc, each with its
 # own supply, ground and input sources. The first arc of a cell also holds
-# that cell's leakage states.
-proc kit_compare::deck {corner cells} {
+# that cell's leakage states. The input makes the logic cells' cycle
+# unless another is given.
+proc kit_compare::deck {corner cells {cycle ""}} {
     variable load
-    variable first_edge
-    variable half_period
     variable lead
     variable step
     variable rshunt
@@ -250,7 +295,11 @@ proc kit_compare::deck {corner cells} {
 
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
-    set stop [expr {$first_edge + 2 * $half_period}]
+    if {$cycle eq ""} {
+        set cycle [logic_cycle]
+    }
+    set edges [edges $cycle]
+    set stop [dict get $edges stop]
     set lines [list "* at12t kit comparison, corner [dict get $corner name]"]
     if {[dict get $corner lib] ne ""} {
         lappend lines ".lib [dict get $corner lib] [dict get $corner section]"
@@ -292,7 +341,7 @@ proc kit_compare::deck {corner cells} {
                 set node ${prefix}_[string tolower $input]
                 dict set connections $input $node
                 if {$input eq $arc} {
-                    lappend lines "v$node $node 0 [input_wave $vdd]"
+                    lappend lines "v$node $node 0 [input_wave $vdd $cycle]"
                 } else {
                     lappend lines "v$node $node 0 dc [si [expr {[dict get $cell side] * $vdd}]]"
                 }
@@ -301,7 +350,7 @@ proc kit_compare::deck {corner cells} {
             dict set connections [dict get $cell output] $output
             lappend lines [instance_line x$prefix $name $ports $connections]
             lappend lines "c$prefix $output 0 [si $load]" ""
-            lappend instances [dict create prefix $prefix cell $name arc $arc \
+            lappend instances [dict create prefix $prefix cell $name arc $arc cycle $cycle \
                 inputs $inputs sense [dict get $cell sense] leak $first \
                 leak_prefix [expr {$first ? "${prefix}d" : ""}] \
                 in ${prefix}_[string tolower $arc] out $output]
@@ -332,11 +381,11 @@ proc kit_compare::deck {corner cells} {
     }
 
     # Transient measurements
-    set fall_edge [expr {$first_edge + $half_period}]
     set windows [list \
-        before_rise [expr {$first_edge - $lead}] \
-        before_fall [expr {$fall_edge - $lead}] \
-        end [expr {$fall_edge + $half_period - $lead}]]
+        before_rise [expr {[dict get $edges rise] - $lead}] \
+        before_fall [expr {[dict get $edges fall] - $lead}] \
+        end [expr {$stop - $lead}]]
+    set from [si [dict get $windows before_rise]]
     lappend lines ".control" "set num_threads=1" "tran [si $step] [si $stop]"
     set keys {}
     set echoes {}
@@ -345,17 +394,19 @@ proc kit_compare::deck {corner cells} {
         set in [dict get $instance in]
         set out [dict get $instance out]
         set measures [list \
-            in_rise "when v($in)=[si $half] rise=1" \
-            in_fall "when v($in)=[si $half] fall=1" \
-            out_rise "when v($out)=[si $half] rise=1" \
-            out_fall "when v($out)=[si $half] fall=1"]
+            in_rise "when v($in)=[si $half] rise=1 td=$from" \
+            in_fall "when v($in)=[si $half] fall=1 td=$from" \
+            out_rise "when v($out)=[si $half] rise=1 td=$from" \
+            out_fall "when v($out)=[si $half] fall=1 td=$from"]
         foreach {label time} $windows {
             lappend measures $label "find v($out) at=[si $time]"
         }
         lappend measures \
             q_rise "integ i(v$in) from=[si [dict get $windows before_rise]] to=[si [dict get $windows before_fall]]" \
             q_fall "integ i(v$in) from=[si [dict get $windows before_fall]] to=[si [dict get $windows end]]" \
-            q_supply "integ i(v${prefix}_vpwr) from=[si [dict get $windows before_rise]] to=[si [dict get $windows end]]"
+            q_supply "integ i(v${prefix}_vpwr) from=[si [dict get $windows before_rise]] to=[si [dict get $windows end]]" \
+            q_supply_rise "integ i(v${prefix}_vpwr) from=[si [dict get $windows before_rise]] to=[si [dict get $windows before_fall]]" \
+            q_supply_fall "integ i(v${prefix}_vpwr) from=[si [dict get $windows before_fall]] to=[si [dict get $windows end]]"
         foreach {label measure} $measures {
             lappend lines "meas tran ${prefix}_$label $measure"
             lappend echoes "echo \"kc ${prefix}_$label \$&${prefix}_$label\""
@@ -406,11 +457,12 @@ proc kit_compare::deck {corner cells} {
 
 # Run ngspice
 
-# Run each {name deck log} at once and return name -> output
+# Run each {name deck log}, at most parallel at once, and return name -> output
 proc kit_compare::run_decks {jobs} {
     variable ngspice
+    variable parallel
     set spice::ngspice $ngspice
-    return [spice::run_decks kit_compare $jobs [expr {[llength $jobs] / 3}]]
+    return [spice::run_decks kit_compare $jobs $parallel]
 }
 
 proc kit_compare::parse {output keys} {
@@ -437,21 +489,20 @@ proc kit_compare::level_check {values prefix cell label vdd want} {
 # edge must fall between the input edge that causes it and the next one,
 # and the output must rest at the expected rail before each input edge.
 proc kit_compare::arc_figures {values instance vdd} {
-    variable first_edge
-    variable half_period
     variable load
+    variable load_share
     set prefix [dict get $instance prefix]
     set cell "[dict get $instance cell] through [dict get $instance arc]"
     set invert [expr {[dict get $instance sense] eq "invert"}]
-    set stop [expr {$first_edge + 2 * $half_period}]
+    set edges [edges [dict get $instance cycle]]
 
     level_check $values $prefix $cell before_rise $vdd $invert
     level_check $values $prefix $cell before_fall $vdd [expr {!$invert}]
     level_check $values $prefix $cell end $vdd $invert
 
     set windows [dict create \
-        rise [list $first_edge [expr {$first_edge + $half_period}]] \
-        fall [list [expr {$first_edge + $half_period}] $stop]]
+        rise [list [dict get $edges rise] [dict get $edges fall]] \
+        fall [list [dict get $edges fall] [dict get $edges stop]]]
     set figures {}
     foreach edge {rise fall} {
         set cause [expr {$invert ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
@@ -467,6 +518,7 @@ proc kit_compare::arc_figures {values instance vdd} {
                 $cell $edge [expr {$output * 1e9}] $cause [expr {$from * 1e9}] [expr {$to * 1e9}]]
         }
         dict set figures ${edge}_delay [expr {$output - $input}]
+        dict set figures in_$cause $input
     }
 
     # ngspice counts a source's current from + to - through it, so a source
@@ -482,13 +534,70 @@ proc kit_compare::arc_figures {values instance vdd} {
 
     set energy [expr {-$vdd * [dict get $values ${prefix}_q_supply]}]
     set load_energy [expr {$load * $vdd * $vdd}]
-    if {$energy < 0.98 * $load_energy} {
+    if {$energy < $load_share * $load_energy} {
         error [format "kit_compare: %s draws %.4g fJ from VPWR in a cycle, less than the load's %.4g fJ" \
             $cell [expr {$energy * 1e15}] [expr {$load_energy * 1e15}]]
     }
     dict set figures energy $energy
     dict set figures energy_less_load [expr {$energy - $load_energy}]
+    foreach edge {rise fall} {
+        dict set figures supply_$edge [expr {-$vdd * [dict get $values ${prefix}_q_supply_$edge]}]
+    }
     return $figures
+}
+
+# Return {rise fall sum}, the internal energy of each edge of a one-input
+# cell: VDD times the charge drawn from VPWR over the edge's window, less
+# the leakage over the window, less the load's C VDD^2 on the edge where
+# the output rises. The leakage is that of the state before the input's
+# crossing of half VDD and then that of the state after it. The window where
+# the output rises must draw the load's C VDD^2, and the other must draw a
+# positive charge.
+proc kit_compare::internal_energy {figures leakage instance vdd} {
+    variable lead
+    variable load
+    variable load_share
+    set cell "[dict get $instance cell] through [dict get $instance arc]"
+    if {[llength [dict get $instance inputs]] != 1} {
+        error "kit_compare: $cell has [llength [dict get $instance inputs]] inputs, and internal energy is read for one"
+    }
+    foreach state {0 1} {
+        if {![dict exists $leakage $state]} {
+            error "kit_compare: $cell has no leakage figure for A = $state"
+        }
+    }
+    set edges [edges [dict get $instance cycle]]
+    set output_rise [expr {[dict get $instance sense] eq "invert" ? "fall" : "rise"}]
+    set load_energy [expr {$load * $vdd * $vdd}]
+    set windows [dict create \
+        rise [list [dict get $edges rise] [dict get $edges fall] 0 1] \
+        fall [list [dict get $edges fall] [dict get $edges stop] 1 0]]
+    set result {}
+    dict for {edge window} $windows {
+        lassign $window start end before after
+        set from [expr {$start - $lead}]
+        set to [expr {$end - $lead}]
+        set drawn [dict get $figures supply_$edge]
+        set crossing [dict get $figures in_$edge]
+        if {$edge eq $output_rise} {
+            if {$drawn < $load_share * $load_energy} {
+                error [format "kit_compare: %s draws %.4g fJ from VPWR on the input's %s edge, less than the load's %.4g fJ" \
+                    $cell [expr {$drawn * 1e15}] [dict get {rise rising fall falling} $edge] [expr {$load_energy * 1e15}]]
+            }
+        } elseif {$drawn <= 0} {
+            error [format "kit_compare: %s draws %.4g fJ from VPWR on the input's %s edge, not a positive energy" \
+                $cell [expr {$drawn * 1e15}] [dict get {rise rising fall falling} $edge]]
+        }
+        set leaked [expr {[dict get $leakage $before] * ($crossing - $from)
+            + [dict get $leakage $after] * ($to - $crossing)}]
+        set energy [expr {$drawn - $leaked}]
+        if {$edge eq $output_rise} {
+            set energy [expr {$energy - $load_energy}]
+        }
+        dict set result $edge $energy
+    }
+    dict set result sum [expr {[dict get $result rise] + [dict get $result fall]}]
+    return $result
 }
 
 # Return state -> power, VDD times the current drawn from VPWR. The current
@@ -722,7 +831,131 @@ proc kit_compare::side_note {pairs} {
     error "kit_compare: cells hold their other inputs at differing levels ($levels)"
 }
 
-proc kit_compare::page {pairs results run quote} {
+proc kit_compare::number_word {count} {
+    set words {zero one two three four five six seven eight nine}
+    if {[string is integer -strict $count] && $count >= 0 && $count < [llength $words]} {
+        return [lindex $words $count]
+    }
+    return $count
+}
+
+# Return the lines of the delay cell's section. delay holds corner, stages,
+# gate, the two cells as ours and kit, and figures with each side's arcs,
+# leakage and energy.
+proc kit_compare::delay_section {delay} {
+    variable ramp
+    variable load
+    variable lead
+    variable even
+    variable first_edge
+    variable corners
+    set corner [dict get $delay corner]
+    set stages [dict get $delay stages]
+    set gate [dict get $delay gate]
+    set ours [dict get $delay ours]
+    set kit [dict get $delay kit]
+    set mine [dict get $delay figures ours]
+    set theirs [dict get $delay figures kit]
+    set cycle [delay_cycle]
+    set condition [dict get $corners $corner]
+    set title "Delay cell at $corner"
+    set out [list $title [string repeat - [string length $title]] ""]
+
+    lappend out "[dict get $ours name] is set beside [number_word $stages] $gate in series,\
+        from A to X. The chain is written around the gate's netlist from ``signoff extract``,\
+        with nothing between the stages but the gates' own pins, and its area is $stages times\
+        the gate's LEF SIZE of [join [lmap value [dict get $kit gate_size] {show $value}] { x }] um.\
+        Both are simulated at $corner only, the $corner model section at\
+        [plain [dict get $condition vdd]] V and [dict get $condition temp] C, because ngspice\
+        stops at ss on a BSIM4 parameter check of the gate's long pfet_01v8_hvt." ""
+
+    set high [expr {([dict get $cycle high] - $ramp) * 1e9}]
+    set low [expr {([dict get $cycle low] - $ramp) * 1e9}]
+    set period [expr {([dict get $cycle high] + [dict get $cycle low]) * 1e9}]
+    lappend out "They run on the testbench below, with its [plain [expr {$ramp * 1e9}]] ns linear\
+        ramps and [plain [expr {$load * 1e15}]] fF load, but on a cycle of their own, because\
+        the delay cell resets the joints of Mn2 only while A is low. The input slew is the\
+        whole ramp from 0 to VDD, so it is [plain [expr {0.8 * $ramp * 1e9}]] ns from 10% to\
+        90% of VDD and [plain [expr {0.6 * $ramp * 1e9}]] ns from 20% to 80%, the thresholds\
+        of the kit's Liberty. A rises first at [plain [expr {$first_edge * 1e9}]] ns and makes one\
+        unmeasured cycle. In every cycle A is fully high for [plain $high] ns before it falls\
+        and fully low for [plain $low] ns before it rises again, so every measured rise follows\
+        [plain $low] ns of A low, and a cycle lasts [plain $period] ns. The figures come from\
+        the second cycle." ""
+
+    # Figures of both sides
+    set rows [list \
+        [list "Area (um2)" area [dict get $ours area] [dict get $kit area]] \
+        [list "Rise delay (ps)" "" [expr {[dict get $mine arcs A rise_delay] * 1e12}] \
+            [expr {[dict get $theirs arcs A rise_delay] * 1e12}]] \
+        [list "Fall delay (ps)" "fall delay" [expr {[dict get $mine arcs A fall_delay] * 1e12}] \
+            [expr {[dict get $theirs arcs A fall_delay] * 1e12}]]]
+    foreach {label kind key} {
+        "Energy per rise (fJ)" "energy per rise" rise
+        "Energy per fall (fJ)" "energy per fall" fall
+        "Energy per rise and fall (fJ)" "energy per rise and fall" sum
+    } {
+        lappend rows [list $label $kind [expr {[dict get $mine energy $key] * 1e15}] \
+            [expr {[dict get $theirs energy $key] * 1e15}]]
+    }
+    lappend rows [list "Energy per cycle, with load and leakage (fJ)" "" \
+        [expr {[dict get $mine arcs A energy] * 1e15}] [expr {[dict get $theirs arcs A energy] * 1e15}]]
+    foreach state {0 1} {
+        lappend rows [list "Leakage, A = $state (pW)" "leakage with A = $state" \
+            [expr {[dict get $mine leakage $state] * 1e12}] [expr {[dict get $theirs leakage $state] * 1e12}]]
+    }
+    set table {}
+    set counted {}
+    foreach row $rows {
+        lassign $row label kind value other
+        set ratio [expr {$value > 0 && $other > 0 ? [show [expr {$value / $other}]] : "none"}]
+        lappend table [list $label [show $value] [show $other] $ratio]
+        if {$kind ne ""} {
+            lappend counted [dict create kind $kind cell [dict get $ours name] where "" ours $value kit $other]
+        }
+    }
+    set chain_label "$stages x [string map {sky130_fd_sc_hd__ ""} $gate]"
+    lappend out [list_table "[dict get $ours name] against $stages $gate at $corner" \
+        [list Figure [dict get $ours name] $chain_label Ratio] $table {40 20 20 20}]
+
+    # Losses and gains by the page's rule
+    set loses {}
+    set ahead {}
+    dict for {kind standing} [standing $counted] {
+        if {[llength [dict get $standing loses]]} {
+            lappend loses $kind
+        } elseif {[llength [dict get $standing ahead]]} {
+            lappend ahead $kind
+        }
+    }
+    set sentence "By the [format %g [expr {100 * $even}]]% rule above, [dict get $ours name]"
+    if {[llength $loses]} {
+        append sentence " loses on [series $loses]"
+    }
+    if {[llength $loses] && [llength $ahead]} {
+        append sentence " and"
+    }
+    if {[llength $ahead]} {
+        append sentence " is ahead on [series $ahead]"
+    }
+    if {![llength $loses] && ![llength $ahead]} {
+        append sentence " is within [format %g [expr {100 * $even}]]% of the chain on every figure"
+    }
+    lappend out "$sentence. The rise delay is not counted, because it is what each side is\
+        there to give, and the energy per cycle is not counted apart from the internal\
+        energies that it holds." ""
+    return $out
+}
+
+# Join words as a list in a sentence
+proc kit_compare::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+proc kit_compare::page {pairs results run quote {delay ""}} {
     variable leak_factor
     variable load
     variable ramp
@@ -756,6 +989,12 @@ proc kit_compare::page {pairs results run quote} {
         ``signoff extract`` writes, at the [join [dict keys $results] { and }] corners.\
         You can regenerate it with ``make compare`` after a change to a layout, and\
         commit it with the change." ""
+    if {$delay ne ""} {
+        set title "Delay cell at [dict get $delay corner]"
+        lset out end-1 "[lindex $out end-1] It also sets [dict get $delay ours name] beside\
+            [number_word [dict get $delay stages]] [dict get $delay gate] in series at\
+            [dict get $delay corner] (see $title)."
+    }
 
     # Losses
     lappend out "Where at12t loses" "-----------------" ""
@@ -880,6 +1119,10 @@ proc kit_compare::page {pairs results run quote} {
         lappend out [list_table "[dict get $ours name] against [dict get $kit name]" $header $table]
     }
 
+    if {$delay ne ""} {
+        lappend out {*}[delay_section $delay]
+    }
+
     # Definitions
     lappend out "Testbench" "---------" ""
     lappend out "Every instance has its own VPWR source, which also feeds VPB, and its own\
@@ -894,6 +1137,7 @@ proc kit_compare::page {pairs results run quote} {
         [list "Rise, fall delay" "From the input's crossing of VDD/2 to the output's, for a rising and a falling output."] \
         [list "Input capacitance" "Charge delivered by the input's source over a window that holds one edge and its settling, divided by VDD. The rising window opens [plain [expr {$lead * 1e9}]] ns before the rising edge and closes [plain [expr {$lead * 1e9}]] ns before the falling one, and the falling window likewise."] \
         [list "Energy" "VDD times the charge drawn from the VPWR source over one whole input cycle of [plain [expr {2 * $half_period * 1e9}]] ns, from [plain [expr {$lead * 1e9}]] ns before the rising edge. The load's charge is included. Less load subtracts the load's C VDD^2."] \
+        {*}[expr {$delay eq "" ? "" : [list [list "Energy per rise, per fall" "VDD times the charge drawn from the VPWR source over the window of one input edge, less the leakage over the window and, on the edge where the output rises, less the load's C VDD^2. The window of the rising edge opens [plain [expr {$lead * 1e9}]] ns before it and closes [plain [expr {$lead * 1e9}]] ns before the falling edge, and the window of the falling edge closes [plain [expr {$lead * 1e9}]] ns before the next rise would start. The leakage is that of the input state before the input crosses VDD/2 and then that of the state after it. This is the internal energy that a Liberty file gives for the edge."]]}] \
         [list "Leakage" "VDD times the current drawn from the VPWR source, which also feeds VPB, at the operating point of each input state. Each cell's leakage is read from an instance of its own, of the netlist that ``signoff extract`` writes without wire resistance: at DC the wires carry no drop worth a fA, and a wire of under an ohm on a node at 1.8 V blurs the supply's current by about 1 fA in double precision."] \
         ] {20 80}]
     set state [dict get $quote state]
@@ -928,6 +1172,11 @@ proc kit_compare::page {pairs results run quote} {
         It also fails when a state draws no positive current from VPWR, or when the current\
         that leaves by VGND and VNB differs from what VPWR and the inputs deliver by more\
         than [format %g [expr {100 * $leak_balance}]]% plus [plain [expr {$leak_floor * 1e15}]] fA." ""
+    if {$delay ne ""} {
+        lset out end-1 "[lindex $out end-1] In the delay comparison it fails when the window\
+            of the input edge on which the output rises draws less than the load's C VDD^2\
+            from VPWR, or when the other window draws no positive charge."
+    }
 
     # Run
     lappend out "Run" "---" ""
@@ -1030,6 +1279,50 @@ proc kit_compare::renamed {path cell name out} {
     return $out
 }
 
+# Write stages of a kit gate in series, A to X, as one cell with the
+# gate's own ports
+proc kit_compare::chain_netlist {gate path stages name out} {
+    set ports [subckt_ports $path $gate]
+    if {$ports ne {A VGND VNB VPB VPWR X}} {
+        error "kit_compare: $gate has ports '$ports', not A VGND VNB VPB VPWR X"
+    }
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "kit_compare: a chain needs a whole number of stages, not '$stages'"
+    }
+    set lines [list "* $stages $gate in series, A to X" \
+        "* generated by benches/kit_compare.tcl from [file tail $path]" \
+        ".include [file normalize $path]" "" \
+        ".subckt $name A VGND VNB VPB VPWR X"]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set from [expr {$stage == 1 ? "A" : "n[expr {$stage - 1}]"}]
+        set to [expr {$stage == $stages ? "X" : "n$stage"}]
+        lappend lines "x$stage $from VGND VNB VPB VPWR $to $gate"
+    }
+    lappend lines ".ends $name"
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $out
+}
+
+# Return {ours kit}, the delay cell and the chain of the kit's gates as
+# the deck takes them. netlists holds both extracted cells, dc the delay
+# cell without wire resistance, and the chain is written into folder.
+proc kit_compare::delay_cells {netlists dc folder} {
+    variable delay
+    set cell [dict get $delay cell]
+    set gate [dict get $delay gate]
+    set chain [dict get $delay chain]
+    set path [chain_netlist $gate [file join $netlists $gate.spice] [dict get $delay stages] \
+        $chain [file join $folder $chain.spice]]
+    set function [dict get $delay function]
+    return [dict create \
+        ours [dict merge $function [dict create name $cell netlist [file join $netlists $cell.spice] \
+            dc_name ${cell}_dc dc_netlist [file join $dc ${cell}_dc.spice]]] \
+        kit [dict merge $function [dict create name $chain netlist $path output X]]]
+}
+
 # Return the paths that a git status --porcelain -z listing names, less skip
 proc kit_compare::uncommitted {status skip} {
     set fields [split [string trimright $status \0] \0]
@@ -1073,6 +1366,8 @@ proc kit_compare::main {arguments} {
     variable corners
     variable liberty
     variable ngspice
+    variable delay
+    variable parallel
 
     set netlists ""
     set page_path doc/kit_comparison.rst
@@ -1107,6 +1402,7 @@ proc kit_compare::main {arguments} {
             lappend names [dict get $setting prefix]$base
         }
     }
+    lappend names [dict get $delay cell] [dict get $delay gate]
     if {$netlists eq ""} {
         set netlists [extract $names]
         set source "written by ``signoff extract signoff/at12t.toml`` in this run"
@@ -1145,6 +1441,21 @@ proc kit_compare::main {arguments} {
         lappend pairs $pair
     }
 
+    # Gather the delay cell and the chain
+    set delay_folder [file join $out delay]
+    file delete -force $delay_folder
+    set delay_pair [delay_cells $netlists $dc_folder $delay_folder]
+    set cell [dict get $delay cell]
+    set gate [dict get $delay gate]
+    set size [checked_size [string map [list {{cell}} $cell] [dict get $libraries at12t lef]] \
+        [file join build lef $cell.lef] $cell]
+    dict set delay_pair ours size $size
+    dict set delay_pair ours area [expr {[lindex $size 0] * [lindex $size 1]}]
+    set kit_lef [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} $::env(PDK)] [dict get $libraries kit lef]]
+    set size [lef_size $kit_lef $gate]
+    dict set delay_pair kit gate_size $size
+    dict set delay_pair kit area [expr {[dict get $delay stages] * [lindex $size 0] * [lindex $size 1]}]
+
     # Read the kit's own Liberty figure
     set base [dict get $liberty base]
     set inputs [dict get $functions $base inputs]
@@ -1155,34 +1466,55 @@ proc kit_compare::main {arguments} {
     dict set quote power [liberty_leakage $path [dict get $quote cell] [liberty_when $inputs $state]]
     say "read [dict get $quote cell] leakage from $path"
 
-    # Write one deck a corner
+    # Write one deck a corner, and one for each side of the delay
+    # comparison, whose cycle is far longer; the delay cell's goes first
+    # because it runs longest
+    set corner [dict get $delay corner]
+    set condition [dict merge [dict get $corners $corner] [dict create name $corner lib $models]]
+    set runs [list delay/ours [list $condition [list [dict get $delay_pair ours]] [delay_cycle]] \
+        delay/kit [list $condition [list [dict get $delay_pair kit]] [delay_cycle]]]
+    dict for {corner condition} $corners {
+        lappend runs $corner [list [dict merge $condition [dict create name $corner lib $models]] $cells ""]
+    }
     set jobs {}
     set decks {}
-    dict for {corner condition} $corners {
-        set folder [file join $out $corner]
+    foreach {name run} $runs {
+        set folder [file join $out $name]
         file delete -force $folder
         file mkdir $folder
-        set deck [deck [dict merge $condition [dict create name $corner lib $models]] $cells]
+        set deck [deck {*}$run]
         set path [file join $folder compare.spice]
         set channel [open $path w]
         puts -nonewline $channel [dict get $deck text]
         close $channel
-        dict set decks $corner $deck
-        lappend jobs $corner $path [file join $folder ngspice.log]
+        dict set decks $name $deck
+        lappend jobs $name $path [file join $folder ngspice.log]
         say "wrote $path, [llength [dict get $deck instances]] instances and [llength [dict get $deck keys]] results"
     }
 
-    say "running ngspice on [join [dict keys $corners] { and }] at once"
+    say "running ngspice on [join [dict keys $decks] {, }], $parallel at once"
     set outputs [run_decks $jobs]
     say "ngspice finished"
     set results {}
-    dict for {corner deck} $decks {
-        if {[catch {parse [dict get $outputs $corner] [dict get $deck keys]} values]} {
-            error "$values\nsee [file join $out $corner] for the deck, its log and ngspice.err"
+    set delay_figures {}
+    foreach {name run} $runs {
+        set deck [dict get $decks $name]
+        set vdd [dict get [lindex $run 0] vdd]
+        if {[catch {
+            set values [parse [dict get $outputs $name] [dict get $deck keys]]
+            set figures [corner_figures $values [dict get $deck instances] $vdd]
+            if {[string match delay/* $name]} {
+                set instance [lindex [dict get $deck instances] 0]
+                set own [dict get $figures [dict get $instance cell]]
+                dict set own energy [internal_energy [dict get $own arcs A] [dict get $own leakage] $instance $vdd]
+                dict set delay_figures [file tail $name] $own
+            } else {
+                dict set results $name $figures
+            }
+        } message]} {
+            error "$message\nsee [file join $out $name] for the deck, its log and ngspice.err"
         }
-        dict set results $corner [corner_figures $values [dict get $deck instances] \
-            [dict get $corners $corner vdd]]
-        say "$corner: every result read and checked"
+        say "$name: every result read and checked"
     }
 
     # Write the page
@@ -1194,12 +1526,14 @@ proc kit_compare::main {arguments} {
     set run [dict create \
         command "tclsh benches/kit_compare.tcl[expr {[llength $arguments] ? " [join $arguments]" : ""}]" \
         commit $commit dirty $dirty \
-        simulator "$version, one thread a run, both corners at once" \
+        simulator "$version, one thread a run, $parallel runs at once" \
         models "libs.tech/combined/sky130.lib.spice of $::env(PDK)" \
-        netlists "[file join $netlists CELL.spice], $source; for leakage [file join $out dc CELL_dc.spice], written by ``signoff extract`` without wire resistance" \
+        netlists "[file join $netlists CELL.spice], $source; for leakage [file join $out dc CELL_dc.spice], written by ``signoff extract`` without wire resistance; the chain of [dict get $delay gate] in [file join $delay_folder [dict get $delay chain].spice]" \
         time [format "%.0f s" [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]] \
-        folders [join [lmap corner [dict keys $corners] {string cat $out/$corner}] ", "]]
-    set text [page $pairs $results $run $quote]
+        folders [join [lmap name [dict keys $decks] {string cat $out/$name}] ", "]]
+    set text [page $pairs $results $run $quote [dict create \
+        corner [dict get $delay corner] stages [dict get $delay stages] gate [dict get $delay gate] \
+        ours [dict get $delay_pair ours] kit [dict get $delay_pair kit] figures $delay_figures]]
     set channel [open $page_path w]
     puts -nonewline $channel $text
     close $channel

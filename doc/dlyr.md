@@ -288,6 +288,8 @@ The delay cell keeps its own devices at the lengths of its sizing: its p devices
 
 At tt the delay cell leaks 77 times as much as the kit's chain with A low and 66 times with A high. The kit's gate cannot be simulated at ss, 1.6 V, 100 C, because ngspice stops on a BSIM4 parameter check of its pfet_01v8_hvt (Dsub and Pclm negative in the model bin phighvt_model.46). The second sizing round weighs this figure against the delay.
 
+The comparison page (*Comparison with the kit's cells*, section Delay cell at tt) sets the same pair side by side at tt on every run of `make compare`, with their area, delays and internal energy per edge as well as their leakage. `benches/dlyr_leakage.tcl` now runs the cycle of that section, in which A is held low for 20 ns before the measured rise. The leakage is unchanged, and the rise of dlyr_m reads 1.999 ns at tt and 3.322 ns at ss against the 2.002 and 3.326 ns above, which were measured from the settled start.
+
 ## What remains
 
 The next steps move these figures and are not run yet.
