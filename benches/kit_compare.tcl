@@ -908,7 +908,10 @@ proc kit_compare::delay_section {delay} {
     set counted {}
     foreach row $rows {
         lassign $row label kind value other
-        set ratio [expr {$value > 0 && $other > 0 ? [show [expr {$value / $other}]] : "none"}]
+        set ratio none
+        if {$value > 0 && $other > 0} {
+            set ratio [show [expr {$value / $other}]]
+        }
         lappend table [list $label [show $value] [show $other] $ratio]
         if {$kind ne ""} {
             lappend counted [dict create kind $kind cell [dict get $ours name] where "" ours $value kit $other]
