@@ -14,7 +14,7 @@ The library now holds the row template, four central row cells, the delay genera
 | at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
 | at12t_dlyr_m | Y = A, rising edge delayed 2.00 ns at tt | 28 | 12.88 x 4.08 | 22 devices, Mn2 W = 0.61 um, L = 4.52 um in 4 segments (see `doc/dlyr.md`) |
 
-Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells.
+Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells, and at12t_dlyr_m with three sky130_fd_sc_hd__dlygate4sd3_1 in series at tt.
 
 The length was picked from a sweep of extracted inv_1 and nand4_1 from 0.15 to 0.20 um against the PDK's cells (`make p-length`, `doc/p_length.rst`), as the longest whose rise delay stays at or below the PDK cell's at tt and ss. At 0.18 um inv_1 rises 0.1 ps later than the PDK's inverter at tt, and nand4_1 would need six sites. The cells still leak more than twice as much as the PDK's when a p device is off: up to 8 times at tt and 236 times at ss, 100 C, where the high-threshold device gains most. No length up to 0.20 um reaches twice the PDK's leakage at ss while it keeps the rise delay, so this stays an open row in `signoff/pending`.
 
@@ -150,7 +150,7 @@ The project's own open rows include the logic cells' leakage, which is still up 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 58a358f, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 398 s. `make sizing` must stay under 3 minutes on two cores. It took 174 s in that run, close to the limit, against 117 to 165 s in earlier runs. What part of the rise comes from the nand4_1 chains with 0.17 um p devices and what part from the machine was not measured. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` and `make p-length` are not part of CI. They took 41 s on commit 89ad04a and 142 s on commit 71c87d9.
+A whole run of `.ci/run` on a clean clone of commit 58a358f, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 398 s. `make sizing` must stay under 3 minutes on two cores. It took 174 s in that run, close to the limit, against 117 to 165 s in earlier runs. What part of the rise comes from the nand4_1 chains with 0.17 um p devices and what part from the machine was not measured. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` and `make p-length` are not part of CI. `make compare` took 105 s on commit 9b104e1, against 41 s on commit 89ad04a before it compared the delay cell, whose two decks run a 73 ns transient each. `make p-length` took 142 s on commit 71c87d9.
 
 | Stage | Time on two cores |
 |---|---|
