@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+.PHONY: all cells lib dlyr views test tcltest sizing signoff nand4-word compare p-length clean
 
 all: cells
 
@@ -40,13 +40,24 @@ dlyr:
 	  echo "dlyr: no cell built (exit $$status); see build/dlyr/build.log"; exit 1; \
 	fi
 
+# Liberty at the three corners from the extracted netlists, and the
+# Verilog models from the typical Liberty
+lib: cells
+	@start=$$(date +%s); \
+	signoff extract $(CONFIG) $(CELLS) || exit 1; \
+	tclsh char/run.tcl --cells "$(CELLS)" || exit 1; \
+	tclsh char/verilog.tcl build/lib/at12t_tt_025C_1v80.lib build/verilog/at12t.v || exit 1; \
+	echo "stage lib: $$(( $$(date +%s) - start )) s"
+
 # committed copies of the built views
-views: cells
-	@mkdir -p lef
+views: lib
+	@mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/schematics/at12t_*.spice schematics/
+	cp build/lib/*.lib lib/
+	cp build/verilog/at12t.v verilog/
 
-test: tcltest sizing signoff
+test: tcltest sizing lib signoff
 
 tcltest:
 	@mkdir -p build

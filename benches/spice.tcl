@@ -40,13 +40,24 @@ proc spice::finish {name channel} {
     incr running -1
 }
 
+# Write the folder's .spiceinit. ngspice sets its own OpenMP thread count
+# from num_threads (two by default) and ignores OMP_NUM_THREADS, and two
+# runs of two spinning threads on two cores took minutes for a 15 s deck.
+proc spice::init_file {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "* one thread for each ngspice run"
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
 # Run each {name deck log} with at most jobs ngspice at once, each with one
 # thread in the deck's folder, and return name -> output. ngspice writes
 # model checks (bsim4v5.out) to its working folder, hence the folder.
 # Standard error goes to a file of its own next to the log, because
 # ngspice's notes there can land inside a result line. Every run must exit
-# 0 and name no failure on standard error.
-proc spice::run_decks {prefix runs jobs} {
+# 0 and name no failure on standard error but those that tolerated matches,
+# which the caller must then catch in the output itself.
+proc spice::run_decks {prefix runs jobs {tolerated {}}} {
     variable ngspice
     variable failures
     variable running
@@ -62,6 +73,7 @@ proc spice::run_decks {prefix runs jobs} {
             set queue [lassign $queue name deck log]
             set outputs($name) ""
             set folder [file dirname [file normalize $deck]]
+            init_file $folder
             set channel [open |[list env -C $folder OMP_NUM_THREADS=1 $ngspice -b [file tail $deck] \
                 2> [file normalize [file rootname $log].err]] r]
             fconfigure $channel -blocking 0
@@ -84,8 +96,12 @@ proc spice::run_decks {prefix runs jobs} {
         set messages [read $channel]
         close $channel
         foreach line [split $messages \n] {
-            if {[regexp -nocase -- $failures [string trim $line]]} {
-                error "$prefix: ngspice on $deck reports '[string trim $line]', see $errors"
+            set line [string trim $line]
+            if {$tolerated ne "" && [regexp -- $tolerated $line]} {
+                continue
+            }
+            if {[regexp -nocase -- $failures $line]} {
+                error "$prefix: ngspice on $deck reports '$line', see $errors"
             }
         }
         dict set result $name $outputs($name)
@@ -134,4 +150,53 @@ proc spice::parse {prefix tag output keys {where ""}} {
         }
     }
     return $values
+}
+
+# Read netlists and abstracts
+
+proc spice::read_text {prefix path what} {
+    if {![file isfile $path]} {
+        error "$prefix: $what $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$prefix: $what $path is empty"
+    }
+    return $text
+}
+
+proc spice::subckt_ports {prefix path cell} {
+    set text [read_text $prefix $path "netlist of $cell"]
+
+    # Join continuation lines before reading the .subckt card
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"
+                && [string equal -nocase [lindex $words 1] $cell]} {
+            set ports [lrange $words 2 end]
+            if {![llength $ports]} {
+                error "$prefix: $cell in $path has no ports"
+            }
+            return $ports
+        }
+    }
+    error "$prefix: $path holds no .subckt $cell"
+}
+
+proc spice::lef_size {prefix path cell} {
+    set text [read_text $prefix $path "LEF for $cell"]
+    if {![regexp -line -indices "^\\s*MACRO\\s+[string map {. \\.} $cell]\\s*\$" $text start]} {
+        error "$prefix: $path has no MACRO $cell"
+    }
+    if {![regexp -line -indices -start [lindex $start 1] "^\\s*END\\s+[string map {. \\.} $cell]\\s*\$" $text end]} {
+        error "$prefix: MACRO $cell in $path has no END"
+    }
+    set body [string range $text [lindex $start 1] [lindex $end 0]]
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+        error "$prefix: MACRO $cell in $path has no SIZE"
+    }
+    return [list [number $prefix $width "width of $cell"] [number $prefix $height "height of $cell"]]
 }
