@@ -91,35 +91,11 @@ proc kit_compare::number {text what} {
 # Read netlists and views
 
 proc kit_compare::read_text {path what} {
-    if {![file isfile $path]} {
-        error "kit_compare: $what $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "kit_compare: $what $path is empty"
-    }
-    return $text
+    return [spice::read_text kit_compare $path $what]
 }
 
 proc kit_compare::subckt_ports {path cell} {
-    set text [read_text $path "netlist of $cell"]
-
-    # Join continuation lines before reading the .subckt card
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"
-                && [string equal -nocase [lindex $words 1] $cell]} {
-            set ports [lrange $words 2 end]
-            if {![llength $ports]} {
-                error "kit_compare: $cell in $path has no ports"
-            }
-            return $ports
-        }
-    }
-    error "kit_compare: $path holds no .subckt $cell"
+    return [spice::subckt_ports kit_compare $path $cell]
 }
 
 proc kit_compare::device_models {path} {
@@ -135,18 +111,7 @@ proc kit_compare::device_models {path} {
 }
 
 proc kit_compare::lef_size {path cell} {
-    set text [read_text $path "LEF for $cell"]
-    if {![regexp -line -indices "^\\s*MACRO\\s+[string map {. \\.} $cell]\\s*\$" $text start]} {
-        error "kit_compare: $path has no MACRO $cell"
-    }
-    if {![regexp -line -indices -start [lindex $start 1] "^\\s*END\\s+[string map {. \\.} $cell]\\s*\$" $text end]} {
-        error "kit_compare: MACRO $cell in $path has no END"
-    }
-    set body [string range $text [lindex $start 1] [lindex $end 0]]
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
-        error "kit_compare: MACRO $cell in $path has no SIZE"
-    }
-    return [list [number $width "width of $cell"] [number $height "height of $cell"]]
+    return [spice::lef_size kit_compare $path $cell]
 }
 
 # Return the size from the committed LEF, which must agree with the one

@@ -16,6 +16,8 @@ The library now holds the row template, four central row cells, the delay genera
 
 Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells, and at12t_dlyr_m with three sky130_fd_sc_hd__dlygate4sd3_1 in series at tt.
 
+The Liberty files `lib/at12t_tt_025C_1v80.lib`, `lib/at12t_ss_100C_1v60.lib` and `lib/at12t_ff_n40C_1v95.lib` and the Verilog models in `verilog/at12t.v` are generated from the extracted cells (see `doc/characterisation.rst`). at12t_dlyr_m is marked `dont_use` and has a footprint of its own, so synthesis and the resizer never pick it. You place it by hand where a request line needs its delay, and keep its input low for at least 1 ns between tokens.
+
 The length was picked from a sweep of extracted inv_1 and nand4_1 from 0.15 to 0.20 um against the PDK's cells (`make p-length`, `doc/p_length.rst`), as the longest whose rise delay stays at or below the PDK cell's at tt and ss. At 0.18 um inv_1 rises 0.1 ps later than the PDK's inverter at tt, and nand4_1 would need six sites. The cells still leak more than twice as much as the PDK's when a p device is off: up to 8 times at tt and 236 times at ss, 100 C, where the high-threshold device gains most. No length up to 0.20 um reaches twice the PDK's leakage at ss while it keeps the rise delay, so this stays an open row in `signoff/pending`.
 
 buf_2's input stage is as wide as one finger of its output stage (n 0.65 um, p 1.00 um), so its A pin loads its driver with 2.96 fF at tt, 1.54 times the PDK's buf_2 (`make compare`). A narrower stage needs a step in each diffusion strip, 0.075 um from its own gate and 0.25 um from the wider output gate, and at a p length of 0.17 um that step does not fit in four sites. The full-width stage keeps the cell at the PDK's width. Every gate sits on one contacted pitch of 0.44 um, and the input stage shares its supply contact with the first output finger.
@@ -99,8 +101,9 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 |---|---|
 | `make` or `make cells` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
 | `make dlyr L=3.2` | builds a delay cell with Mn2 3.2 um long, and a sign-off configuration for it, into `build/dlyr/NAME/` (see Delay cells of your own length) |
-| `make views` | builds, then copies the LEF files into `lef/` and the generated schematics into `schematics/`, which are committed |
-| `make test` | runs `make tcltest`, `make sizing` and `make signoff` in turn |
+| `make lib` | builds, extracts every cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/` and writes the Verilog models into `build/verilog/at12t.v` (see `doc/characterisation.rst`) |
+| `make views` | builds and characterises, then copies the LEF files into `lef/`, the generated schematics into `schematics/`, the Liberty files into `lib/` and the Verilog models into `verilog/`, which are committed |
+| `make test` | runs `make tcltest`, `make sizing`, `make lib` and `make signoff` in turn |
 | `make tcltest` | runs the Tcl tests in `tests/` under Magic and writes their report to `build/tcltest.out` |
 | `make signoff` | builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
 | `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
@@ -113,7 +116,7 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 
 Each cell is drawn in a Magic run of its own. Magic 8.3 has dropped the second n+ mask hint of the tap when the other cells were drawn before it in the same run, so the build never shares a run between cells.
 
-Nothing that the build writes goes over a committed file. After a change to a generator, run `make views` and commit `lef/` and `schematics/`. The check rebuilt holds every committed LEF and generated schematic equal to the one just built, so a stale one fails CI.
+Nothing that the build writes goes over a committed file. After a change to a generator or to the characteriser, run `make views` and commit `lef/`, `schematics/`, `lib/` and `verilog/`. The check rebuilt holds every committed LEF, generated schematic, Liberty file and Verilog model equal to the one just built (Liberty figures within 1% or 0.5 ps), so a stale one fails CI.
 
 A Tcl test that fails and stays in is listed in `tests/misses` with its reason. Its failure is reported and does not fail the run, and a listed test that passes, or a name that no test has, fails it.
 
@@ -123,9 +126,10 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the committed views, the planted faults, and later the models and the specification rows |
+| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the models against the transistors, the specification rows, the committed views and the planted faults |
 | Magic 8.3 with the sky130A set-up | drawing every cell, GDS and LEF |
-| netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck |
+| netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck; ngspice also runs the characteriser and the benches |
+| Icarus Verilog (`iverilog`, `vvp`) | the test of the delay cell's Verilog model |
 | GNU make, bash, tclsh 8.6 | the build, the benches and CI |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the library is not signed off yet.
