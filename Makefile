@@ -57,9 +57,10 @@ views: lib
 	cp build/lib/*.lib lib/
 	cp build/verilog/at12t.v verilog/
 
-test: tcltest sizing lib signoff
+test: tcltest sizing signoff
 
-tcltest:
+# the Tcl tests run the check rebuilt, which needs the built Liberty
+tcltest: lib
 	@mkdir -p build
 	@rm -f build/tcltest.out
 	@start=$$(date +%s); \

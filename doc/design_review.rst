@@ -311,8 +311,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
        +0.66% of the delay after 20 ns low at tt, at ss and 100 C and at ff,
        and reaches +1.70% at ss, 1.6 V and -40 C, a miss listed in
        signoff/pending. dlyr_m_recovery is measured on the extracted
-       at12t_dlyr_m, -0.09% at tt with wire resistance. Not built yet: the arcs check on
-       extracted cells, with *Characterisation*.
+       at12t_dlyr_m, -0.09% at tt with wire resistance. The arcs check of
+       ``signoff`` passes on the extracted at12t_dlyr_m at all three
+       corners against the characteriser's rises after 20 ns low (run on
+       commit f7c88e0, for example 2354 against 2351 ps at tt, slew
+       282.3 ps, load 67.5 fF).
    * - 24
      - The gencell generator cannot draw an uncontacted strip: an
        nfet_01v8 gencell with diffcov 0 still has contacts and li1 on both
@@ -478,8 +481,12 @@ and tiehilo, and the routed stage grown to use every core cell) and
        against the arcs check's 2 ps. A whole CI run is timed with wire
        resistance.
      - The CI run timed in the README with wire resistance, and
-       ``make sizing`` timed on two cores. Not built yet: the
-       characteriser's time step, with *Characterisation*.
+       ``make sizing`` timed on two cores. The characteriser leaves the
+       step to ngspice with ``reltol=1e-5`` in every simulation, because
+       at the default 1e-3 the free step moved dlyr_m's rise at ss by 10%
+       and inv_1's fall by up to 18 ps. The arcs check then agrees within
+       its 5% or 2 ps at every point it simulates, and the three corners
+       take 96 s on two cores.
    * - 35
      - A minimum low pulse width on A fails the arcs check on a correct
        cell. arcs wants a cell disturbed 30% short of a stated width, and
@@ -489,8 +496,12 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The least low time is stated in the delay cell's guide and judged by
        the recovery rows. Liberty carries min_pulse_width_low on A only
        where the arcs check can judge it as stated.
-     - The dlyr_m_recovery row at three corners. Not built yet: the
-       Liberty of the delay cell, with *Characterisation*.
+     - The dlyr_m_recovery row at three corners. ``make lib`` measures the
+       least low time (0.159 ns at tt, 0.220 ns at ss and 0.125 ns at ff on
+       commit f7c88e0) and the delay cell's guide states it. The arcs
+       check does not simulate a pulse width on a combinational cell, so
+       the Liberty carries none, and a ``tool:`` row in signoff/pending
+       says so.
    * - 36
      - Splitting Mn2's segments is no fidelity test. Each segment of
        dlyr_m split into 1, 2, 4 and 8 series devices gave 1.999, 2.118,

@@ -300,9 +300,21 @@ tcltest::test char-liberty-ideal {the ideal cell's Liberty reads back with its t
     set timing [lindex [verilog::groups $pin timing] 0]
     set rise [lindex [verilog::groups $timing cell_rise] 0]
     set table [lindex [lindex [dict get $tables arcs A rise] 0 3] 0]
+
+    # Check the file's units by hand: ns, pJ, pF and pW
+    set power [lindex [verilog::groups [lindex [verilog::groups $pin internal_power] 0] rise_power] 0]
+    set energy [verilog::lookup $power 0.01 0.00949 test]
+    set input [lindex [verilog::groups $cell pin] 0]
+    set capacitance [verilog::attribute $input capacitance]
+    set leakage [verilog::attribute $cell cell_leakage_power]
+    char_test::say "Liberty: rise [verilog::lookup $rise 0.01 0.00949 test] ns, rise energy $energy pJ,\
+        A $capacitance pF, leakage $leakage pW"
     list [verilog::attribute $pin function] [verilog::attribute $timing timing_sense] \
-        [expr {abs([verilog::lookup $rise 0.01 0.00949 test] - $table) < 1e-6}]
-} -result {!A negative_unate 1}
+        [expr {abs([verilog::lookup $rise 0.01 0.00949 test] - $table) < 1e-6}] \
+        [expr {abs([verilog::lookup $rise 0.01 0.00949 test] / (2e4 * 14.49e-15 * log(2) * 1e9) - 1) < 0.02}] \
+        [expr {abs($energy / (5e-15 * 1.8 * 1.8 * 1e12) - 1) < 0.02}] \
+        [expr {abs($capacitance / 0.002 - 1) < 0.01}] [expr {abs($leakage / 3240.0 - 1) < 0.001}]
+} -result {!A negative_unate 1 1 1 1 1}
 
 tcltest::test char-liberty-identical {the same tables give the same file} -body {
     set tables [char_test::characterise ideal_inv]

@@ -103,8 +103,8 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 | `make dlyr L=3.2` | builds a delay cell with Mn2 3.2 um long, and a sign-off configuration for it, into `build/dlyr/NAME/` (see Delay cells of your own length) |
 | `make lib` | builds, extracts every cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/` and writes the Verilog models into `build/verilog/at12t.v` (see `doc/characterisation.rst`) |
 | `make views` | builds and characterises, then copies the LEF files into `lef/`, the generated schematics into `schematics/`, the Liberty files into `lib/` and the Verilog models into `verilog/`, which are committed |
-| `make test` | runs `make tcltest`, `make sizing`, `make lib` and `make signoff` in turn |
-| `make tcltest` | runs the Tcl tests in `tests/` under Magic and writes their report to `build/tcltest.out` |
+| `make test` | runs `make tcltest`, `make sizing` and `make signoff` in turn |
+| `make tcltest` | runs `make lib`, then the Tcl tests in `tests/` under Magic, and writes their report to `build/tcltest.out` |
 | `make signoff` | builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
 | `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
 | `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
