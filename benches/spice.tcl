@@ -74,8 +74,13 @@ proc spice::run_decks {prefix runs jobs {tolerated {}}} {
             set outputs($name) ""
             set folder [file dirname [file normalize $deck]]
             init_file $folder
+
+            # Append to standard error, so that lines a deck adds to it
+            # itself stay in order with ngspice's own
+            set errors [file normalize [file rootname $log].err]
+            file delete $errors
             set channel [open |[list env -C $folder OMP_NUM_THREADS=1 $ngspice -b [file tail $deck] \
-                2> [file normalize [file rootname $log].err]] r]
+                2>> $errors] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list [namespace current]::finish $name $channel]
             incr running

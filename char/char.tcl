@@ -4,12 +4,17 @@ namespace eval char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 
-    # Table indices: input slew (ns, 20% to 80%) and output load (pF)
-    variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.6507 1.5}
-    variable loads {0.0005 0.00133 0.00356 0.00949 0.0253 0.0675 0.18}
+    # Table indices: input slew (ns, 20% to 80%) and output load (pF). The
+    # slews past 0.28 ns are split once more, because there the output of a
+    # small cell starts to move before the input is halfway and its delay
+    # bends, and the 7-point grid missed fresh runs between points by up to
+    # 15% (inv_1 at ff, fall).
+    variable slews {0.01 0.0231 0.0531 0.1225 0.2823 0.4287 0.6507 0.988 1.217 1.5}
+    variable loads {0.0005 0.00133 0.00356 0.00949 0.0155 0.0253 0.0675 0.18}
     variable slew_range {0.01 1.5}
     variable load_range {0.0005 0.18}
     variable least_points 7
+    variable probe 0
 
     # Liberty thresholds, as shares of the swing
     variable delay_share 0.5
@@ -63,6 +68,23 @@ proc char::number {text what} {
     return [spice::number char $text $what]
 }
 
+# Read the options that signoff gives every simulation, so that the tables
+# come from the same solver settings as the checks that judge them
+proc char::spice_options {config} {
+    set text [spice::read_text char $config "sign-off configuration"]
+    set section ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[([^\]]+)\]} $line -> section]} {
+            continue
+        }
+        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> options]} {
+            return $options
+        }
+    }
+    error "char: $config has no options line under \[spice\]"
+}
+
 # Check the table indices
 
 proc char::check_index {values range what} {
@@ -93,6 +115,34 @@ proc char::check_grid {slews loads} {
     variable load_range
     check_index $slews $slew_range slew
     check_index $loads $load_range load
+}
+
+# Set a probe grid, such as the midpoints between the library's points,
+# for a study that compares fresh simulations with the tables. Its points
+# must lie inside the library's ranges, and decks then skip the grid check.
+proc char::use_probe_grid {probe_slews probe_loads} {
+    variable slews
+    variable loads
+    variable probe
+    variable slew_range
+    variable load_range
+    foreach values [list $probe_slews $probe_loads] range [list $slew_range $load_range] what {slew load} {
+        lassign $range low high
+        set previous ""
+        foreach value $values {
+            set value [number $value "probe $what point"]
+            if {$value < $low || $value > $high} {
+                error "char: probe $what point $value lies outside $low to $high"
+            }
+            if {$previous ne "" && $value <= $previous} {
+                error "char: probe $what point $value does not rise from $previous"
+            }
+            set previous $value
+        }
+    }
+    set slews $probe_slews
+    set loads $probe_loads
+    set probe 1
 }
 
 # Work out arcs from a Liberty function
@@ -228,7 +278,10 @@ proc char::deck {name cell corner netlist models options} {
     variable delay_share
     variable slew_low
     variable slew_high
-    check_grid $slews $loads
+    variable probe
+    if {!$probe} {
+        check_grid $slews $loads
+    }
 
     set vdd [dict get $corner vdd]
     set ports [spice::subckt_ports char $netlist $name]
@@ -290,7 +343,8 @@ proc char::deck {name cell corner netlist models options} {
                         first $first second $second end $end start $start \
                         out_first $out_first out_second $out_second]
 
-                    lappend lines "" "* $pin $in_first then $in_second, [when [lindex $sides $side]], slew $slew ns, load $load pF"
+                    lappend lines "" "* $pin $in_first then $in_second, [when [lindex $sides $side]], slew $slew ns, load $load pF" \
+                        [marker $k]
                     dict for {other level} [lindex $sides $side] {
                         lappend lines "alter @v_$other\[pwl\] = [constant $level $vdd]"
                     }
@@ -352,37 +406,42 @@ proc char::least_low_lines {cell vdd output} {
     if {[llength $pin] != 1} {
         error "char: a least low time needs a cell with one input, not [llength $pin]"
     }
-    set slew [dict get $sweep slew]
     set load [dict get $sweep load]
-    set ramp [expr {$slew / ($slew_high - $slew_low)}]
     set half [expr {$delay_share * $vdd}]
-    set lines [list "" "* Low pulses on $pin at slew $slew ns and load $load pF"]
+    set lines {}
     set trials {}
     set keys {}
     set index 0
-    foreach width [dict get $sweep widths] {
-        if {$width < $ramp} {
-            error "char: a low pulse of $width ns is narrower than its ramp of [format %.4g $ramp] ns"
+    foreach slew [dict get $sweep slews] {
+        set ramp [expr {$slew / ($slew_high - $slew_low)}]
+        lappend lines "" "* Low pulses on $pin at slew $slew ns and load $load pF"
+
+        # Skip the pulses narrower than this slew's ramp
+        foreach width [dict get $sweep widths] {
+            if {$width < $ramp} {
+                continue
+            }
+            lassign [windows $cell $slew $load] first
+            set rise [expr {$first + $width}]
+            set end [expr {$rise + $ramp + [dict get $cell tail_ns]}]
+            set wave [list 0 $vdd [seconds $first] $vdd [seconds [expr {$first + $ramp}]] 0 \
+                [seconds $rise] 0 [seconds [expr {$rise + $ramp}]] $vdd]
+            set k p$index
+            dict set trials $k [dict create kind pulse pin $pin width $width slew $slew load $load \
+                cut [expr {[tcl::mathfunc::min {*}[dict get $sweep widths]] < $ramp}]]
+            lappend lines "" "* $pin low for $width ns" [marker $k] \
+                "alter @v_$pin\[pwl\] = \[ $wave \]" \
+                "alter cload = [format %.6g [expr {$load * 1e-12}]]" \
+                "tran [seconds [expr {$end / 50.0}]] [seconds $end]" \
+                "meas tran ${k}_d trig v([node $pin]) val=$half td=[seconds $rise] rise=1 targ v($output) val=$half td=[seconds $rise] rise=1" \
+                "meas tran ${k}_m min v($output) from=[seconds $first] to=[seconds [expr {$end - 0.01}]]"
+            foreach figure {d m} {
+                lappend lines "echo \"RESULT ${k}_$figure \$&${k}_$figure\""
+                lappend keys ${k}_$figure
+            }
+            lappend lines "destroy all"
+            incr index
         }
-        lassign [windows $cell $slew $load] first
-        set rise [expr {$first + $width}]
-        set end [expr {$rise + $ramp + [dict get $cell tail_ns]}]
-        set wave [list 0 $vdd [seconds $first] $vdd [seconds [expr {$first + $ramp}]] 0 \
-            [seconds $rise] 0 [seconds [expr {$rise + $ramp}]] $vdd]
-        set k p$index
-        dict set trials $k [dict create kind pulse pin $pin width $width slew $slew load $load]
-        lappend lines "" "* $pin low for $width ns" \
-            "alter @v_$pin\[pwl\] = \[ $wave \]" \
-            "alter cload = [format %.6g [expr {$load * 1e-12}]]" \
-            "tran [seconds [expr {$end / 50.0}]] [seconds $end]" \
-            "meas tran ${k}_d trig v([node $pin]) val=$half td=[seconds $rise] rise=1 targ v($output) val=$half td=[seconds $rise] rise=1" \
-            "meas tran ${k}_m min v($output) from=[seconds $first] to=[seconds [expr {$end - 0.01}]]"
-        foreach figure {d m} {
-            lappend lines "echo \"RESULT ${k}_$figure \$&${k}_$figure\""
-            lappend keys ${k}_$figure
-        }
-        lappend lines "destroy all"
-        incr index
     }
     return [list $lines $trials $keys]
 }
@@ -402,7 +461,8 @@ proc char::leakage_lines {inputs vdd} {
         }
         set index 0
         foreach state [states $inputs] {
-            lappend lines "" "* $kind point at [expr {[llength $inputs] ? [when $state] : {the rails}}]"
+            lappend lines "" "* $kind point at [expr {[llength $inputs] ? [when $state] : {the rails}}]" \
+                [marker ${kind}_$index]
             set terms [list "vpwr#branch*$vdd"]
             dict for {pin level} $state {
                 lappend lines "alter @v_$pin\[pwl\] = [constant $level $vdd]"
@@ -417,6 +477,52 @@ proc char::leakage_lines {inputs vdd} {
         }
     }
     return [list $lines $trials]
+}
+
+# Return the control line that names a trial on standard error, where
+# ngspice's own messages go, so that a failure can be traced to its trial
+proc char::marker {key} {
+    return "echo TRIAL $key >> /dev/stderr"
+}
+
+# Return the error for a failed run: the trial whose marker comes last
+# before the first failure on standard error, or the last marker of all
+# where ngspice stopped
+proc char::blame {message errors trials cell_name corner_name} {
+    set channel [open $errors r]
+    set text [read $channel]
+    close $channel
+    set trial ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^TRIAL (\S+)$} $line -> key]} {
+            set trial $key
+            continue
+        }
+        if {[regexp -nocase -- $spice::failures $line] && ![regexp -- $char::tolerated $line]} {
+            break
+        }
+    }
+    if {$trial eq "" || ![dict exists $trials $trial]} {
+        return $message
+    }
+    return "char: [describe $cell_name $corner_name [dict get $trials $trial]]: the simulation failed\n$message"
+}
+
+# Run {key deck log} runs, whose keys are CELL,CORNER in plan with their
+# trials, and return key -> output, or fail naming the trial that failed
+proc char::simulate {runs jobs plan} {
+    variable tolerated
+    if {![catch {spice::run_decks char $runs $jobs $tolerated} outputs]} {
+        return $outputs
+    }
+    foreach {key deck log} $runs {
+        if {[string first $deck $outputs] >= 0} {
+            lassign [split $key ,] name corner_name
+            error [blame $outputs [file rootname $log].err [dict get $plan $key trials] $name $corner_name]
+        }
+    }
+    error $outputs
 }
 
 # Deck of a cell with no logic: its leakage alone
@@ -664,27 +770,33 @@ proc char::tables {cell_name cell corner_name values trials vdd} {
         dict set result arcs $pin $arc
     }
 
-    # Least low time against the rise after 20 ns low at the same point
+    # Least low time at each slew against the rise after 20 ns low at the
+    # same point
     if {[dict exists $cell least_low]} {
         set sweep [dict get $cell least_low]
-        set i [lsearch -exact -real $slews [dict get $sweep slew]]
         set j [lsearch -exact -real $loads [dict get $sweep load]]
-        if {$i < 0 || $j < 0} {
-            error "char: $cell_name: the low pulses' slew and load must be grid points"
-        }
         set pin [dict get $cell inputs]
-        set reference [lindex [dict get $result arcs $pin rise] $i $j 0]
-        set pulses {}
-        dict for {key trial} $trials {
-            if {[dict get $trial kind] eq "pulse"} {
-                set delay [dict get $values ${key}_d]
-                if {$delay ne ""} {
-                    set delay [expr {$delay * 1e9}]
-                }
-                lappend pulses [list [dict get $trial width] $delay [dict get $values ${key}_m]]
+        foreach slew [dict get $sweep slews] {
+            set i [lsearch -exact -real $slews $slew]
+            if {$i < 0 || $j < 0} {
+                error "char: $cell_name: the low pulses' slew and load must be grid points"
             }
+            set reference [lindex [dict get $result arcs $pin rise] $i $j 0]
+            set pulses {}
+            set cut 0
+            dict for {key trial} $trials {
+                if {[dict get $trial kind] eq "pulse" && [dict get $trial slew] == $slew} {
+                    set delay [dict get $values ${key}_d]
+                    if {$delay ne ""} {
+                        set delay [expr {$delay * 1e9}]
+                    }
+                    lappend pulses [list [dict get $trial width] $delay [dict get $values ${key}_m]]
+                    set cut [dict get $trial cut]
+                }
+            }
+            dict set result least_low $slew [least_low $pulses $reference $vdd \
+                "$cell_name at $corner_name, slew $slew ns" $cut]
         }
-        dict set result least_low [least_low $pulses $reference $vdd "$cell_name at $corner_name"]
     }
     return $result
 }
@@ -695,7 +807,10 @@ proc char::tables {cell_name cell corner_name values trials vdd} {
 # the first one that the cell does not follow within the share ends the
 # scan, and the time is interpolated on the delay's change between it and
 # the pulse before, or is that pulse's width where the output did not fall.
-proc char::least_low {pulses reference vdd what} {
+# Where the sweep was cut short because a narrower pulse would not fit its
+# ramp, and the cell follows every pulse, the narrowest is the time and
+# widest_miss is empty.
+proc char::least_low {pulses reference vdd what {cut 0}} {
     variable least_low_share
     variable least_low_floor
     if {[llength $pulses] < 2} {
@@ -731,6 +846,9 @@ proc char::least_low {pulses reference vdd what} {
         set time [expr {$width + ($good_width - $width) * ($change - $target) / ($change - $good_change)}]
         set time [expr {min(max($time, $width), $good_width)}]
         return [list $time $width $rows]
+    }
+    if {$cut} {
+        return [list [lindex $rows end 0] "" $rows]
     }
     error "char: $what: every low pulse down to [lindex $rows end 0] ns is followed, so the least low time lies below the sweep"
 }

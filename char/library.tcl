@@ -28,9 +28,9 @@ namespace eval char {
             inputs A output Y function "A" footprint at12t_dlyr
             dont_use 1 start 1 hold_ns 20 tail_ns 12
             least_low {
-                slew 0.01 load 0.00949
-                widths {1.0 0.7 0.5 0.4 0.35 0.3 0.27 0.25 0.23 0.21 0.2 0.19 0.18 0.17
-                    0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08}
+                slews {0.01 0.1225 0.2823} load 0.00949
+                widths {1.0 0.7 0.5 0.45 0.4 0.35 0.32 0.3 0.28 0.26 0.25 0.24 0.23 0.22
+                    0.21 0.2 0.19 0.18 0.17 0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08}
             }
         }
     }

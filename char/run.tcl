@@ -8,23 +8,6 @@ proc char::usage {} {
     return "usage: tclsh char/run.tcl ?--cells LIST? ?--corners LIST? ?--netlists DIR? ?--lef PATTERN? ?--out DIR? ?--work DIR? ?--jobs N? ?--config FILE?"
 }
 
-# Read the options that signoff gives every simulation, so that the tables
-# come from the same solver settings as the checks that judge them
-proc char::spice_options {config} {
-    set text [spice::read_text char $config "sign-off configuration"]
-    set section ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^\[([^\]]+)\]} $line -> section]} {
-            continue
-        }
-        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> options]} {
-            return $options
-        }
-    }
-    error "char: $config has no options line under \[spice\]"
-}
-
 proc char::cores {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         error "char: nproc did not give the core count: $count"
@@ -129,7 +112,7 @@ proc char::main {arguments} {
     set runs [write_decks $names $corner_names $netlists $work $models $options]
     say "running [expr {[llength $runs] / 3}] decks, [llength $names] cells at\
         [llength $corner_names] corners, $jobs at a time"
-    set outputs [spice::run_decks char $runs $jobs $char::tolerated]
+    set outputs [simulate $runs $jobs $plan]
     say "decks done"
 
     # Write one Liberty file for each corner
@@ -146,12 +129,20 @@ proc char::main {arguments} {
                 [dict get $run trials] [dict get $corner vdd]]
             dict set entries $name [list [dict get $cells $name] [dict get $areas $name] $tables]
             if {[dict exists $tables least_low]} {
-                lassign [dict get $tables least_low] time miss
-                set sweep [dict get $cells $name least_low]
-                say [format "%s at %s: least low time %.3f ns (%.3f ns is not followed)" \
-                    $name $corner_name $time $miss]
-                lappend report [format "%-14s %-14s %8.3f %8.3f %8s %8s" $name $corner_name $time $miss \
-                    [dict get $sweep slew] [dict get $sweep load]]
+                set load [dict get $cells $name least_low load]
+                dict for {slew found} [dict get $tables least_low] {
+                    lassign $found time miss
+                    if {$miss eq ""} {
+                        set miss "none"
+                        say [format "%s at %s, slew %s ns: every pulse followed down to %.3f ns" \
+                            $name $corner_name $slew $time]
+                    } else {
+                        set miss [format %.3f $miss]
+                        say [format "%s at %s, slew %s ns: least low time %.3f ns (%s ns is not followed)" \
+                            $name $corner_name $slew $time $miss]
+                    }
+                    lappend report [format "%-14s %-14s %8s %8s %8.3f %8s" $name $corner_name $slew $load $time $miss]
+                }
             }
         }
         set path [file join $out at12t_$corner_name.lib]
@@ -163,11 +154,11 @@ proc char::main {arguments} {
     if {[llength $report]} {
         set path [file join $out at12t_least_low.txt]
         set channel [open $path w]
-        puts $channel "# Least low time of each delay cell's input (ns), written by char/run.tcl:"
-        puts $channel "# the narrowest low pulse, 50% to 50%, after which the next rise comes within"
-        puts $channel "# [format %g [expr {100 * $char::least_low_share}]]% of its delay after 20 ns low; the widest swept pulse that misses;"
-        puts $channel "# the input slew (ns) and the load (pF) of the sweep"
-        puts $channel [format "%-14s %-14s %8s %8s %8s %8s" cell corner time miss slew load]
+        puts $channel "# Least low time of each delay cell's input, written by char/run.tcl: at each"
+        puts $channel "# input slew (ns) and load (pF), the narrowest low pulse (ns, 50% to 50%) after"
+        puts $channel "# which the next rise comes within [format %g [expr {100 * $char::least_low_share}]]% of its delay after 20 ns low, and the"
+        puts $channel "# widest swept pulse that misses (none: every pulse that fits the ramp is followed)"
+        puts $channel [format "%-14s %-14s %8s %8s %8s %8s" cell corner slew load time miss]
         puts $channel [join $report \n]
         close $channel
         say "wrote $path"

@@ -47,8 +47,8 @@ proc char_test::characterise {name {cell ""}} {
     puts -nonewline $channel $text
     close $channel
     say "running the deck of $name"
-    set output [dict get [spice::run_decks char [list $name $deck [file join $folder ngspice.log]] 1 \
-        $char::tolerated] $name]
+    set output [dict get [char::simulate [list $name,test $deck [file join $folder ngspice.log]] 1 \
+        [dict create $name,test [dict create trials $trials]]] $name,test]
     set values [char::results $output $keys $trials $name test]
     set runs($key) [char::tables $name $cell test $values $trials 1.8]
     return $runs($key)
@@ -77,7 +77,7 @@ tcltest::test char-grid-load-short {a load index that stops short of 0.18 pF is 
 } -returnCodes error -result {char: the load index must run from 0.0005 to 0.18, not 0.0005 to 0.17}
 
 tcltest::test char-grid-few {six slews are too few} -body {
-    char::check_grid [lrange $char::slews 1 end] $char::loads
+    char::check_grid {0.01 0.05 0.1 0.3 0.7 1.5} $char::loads
 } -returnCodes error -result {char: the slew index has 6 points, fewer than 7}
 
 tcltest::test char-grid-order {a load index out of order is refused} -body {
@@ -170,10 +170,14 @@ tcltest::test char-least-low-below {a sweep that the cell follows throughout fai
     char::least_low {{1.0 2.0 0} {0.5 2.0 0}} 2.0 1.8 test
 } -returnCodes error -result {char: test: every low pulse down to 0.5 ns is followed, so the least low time lies below the sweep}
 
+tcltest::test char-least-low-ramp {a sweep cut short by its ramp and followed throughout gives its narrowest pulse} -body {
+    lrange [char::least_low {{0.5 2.0 0} {1.0 2.0 0}} 2.0 1.8 test 1] 0 1
+} -result {0.5 {}}
+
 # Reading ngspice's output
 
 namespace eval char_test {
-    variable trials {t0 {kind arc pin A sense negative_unate side {} i 2 j 5}
+    variable trials {t0 {kind arc pin A sense negative_unate side {} i 2 j 6}
         leak_0 {kind leak state {A 0}}}
     variable keys {t0_d1 leak_0}
 }
@@ -263,6 +267,10 @@ tcltest::test char-stuck-no-edge {a cell whose output never moves fails with its
     char_test::characterise stuck_inv
 } -returnCodes error -result {char: stuck_inv at test, arc A to the output at slew 0.01 ns and load 0.0005 pF: measurement d1 found no edge or value}
 
+tcltest::test char-failed-simulation {a simulation that fails names its cell, arc and point} -body {
+    char_test::characterise unstable_inv
+} -returnCodes error -match glob -result {char: unstable_inv at test, arc A to the output at slew 0.01 ns and load 0.0005 pF: the simulation failed*}
+
 tcltest::test char-deck-missing-port {a netlist without the output port fails} -body {
     char::deck ideal_inv {inputs A output Z function "!A"} $char_test::corner \
         [file join $char_test::cases ideal_inv.spice] models.lib ""
@@ -281,7 +289,7 @@ tcltest::test char-deck-no-forced-step {every transient leaves its time step to 
             incr forced
         }
     }
-    list [expr {[regexp -all -line {^tran } $text] == 49}] $forced
+    list [expr {[regexp -all -line {^tran } $text] == [llength $char::slews] * [llength $char::loads]}] $forced
 } -result {1 0}
 
 # Liberty text

@@ -20,7 +20,7 @@ module at12t_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.1289, 0.0825);
+        (A => Y) = (0.1291, 0.0825);
     endspecify
 endmodule
 `endcelldefine
@@ -41,7 +41,7 @@ module at12t_buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.1280, 0.1482);
+        (A => X) = (0.1283, 0.1483);
     endspecify
 endmodule
 `endcelldefine
@@ -65,10 +65,10 @@ module at12t_nand4_1 (
     assign Y = ~(A&B&C&D);
 
     specify
-        (A => Y) = (0.1390, 0.1718);
+        (A => Y) = (0.1392, 0.1718);
         (B => Y) = (0.1484, 0.1844);
-        (C => Y) = (0.1561, 0.1914);
-        (D => Y) = (0.1623, 0.1938);
+        (C => Y) = (0.1562, 0.1914);
+        (D => Y) = (0.1626, 0.1938);
     endspecify
 endmodule
 `endcelldefine
@@ -101,7 +101,7 @@ module at12t_dlyr_m (
     assign Y = A;
 
     specify
-        (A => Y) = (1.9971, 0.1403);
+        (A => Y) = (1.9975, 0.1404);
     endspecify
 endmodule
 `endcelldefine
