@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 
-.PHONY: all cells lib dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+.PHONY: all cells lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
 
 all: cells
 
@@ -48,6 +48,11 @@ lib: cells
 	tclsh char/run.tcl --cells "$(CELLS)" || exit 1; \
 	tclsh char/verilog.tcl build/lib/at12t_tt_025C_1v80.lib build/verilog/at12t.v || exit 1; \
 	echo "stage lib: $$(( $$(date +%s) - start )) s"
+
+# the committed Liberty tables against fresh runs between their points
+# (a study, not in CI)
+lib-midpoints: lib
+	tclsh benches/lib_midpoints.tcl
 
 # committed copies of the built views
 views: lib

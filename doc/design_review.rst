@@ -21,7 +21,11 @@ review of the longer p devices, worked on the drawn change before it
 landed: a helper who had no part in the change built every cell at 0.15 to
 0.25 um, ran the drawn checks and every ordered pair of cells in both
 orientations through abutment, and compared the netlists with and without
-wire resistance. Each row gives a case that
+wire resistance. Rows 45 to 49 come from a review of the characteriser on
+commit f7c88e0, by a helper who had no part in it: it ran the decks again
+at the grid's midpoints, at finer steps, longer windows and other slews,
+read the Liberty into OpenSTA and Yosys, and ran the tap bench on an empty
+tap. Each row gives a case that
 breaks the architecture as it stood, how severe it is, what was changed, and
 the test or run that covers it. Where that test does not exist yet, the row
 names the issue that builds it, and signoff/pending holds a
@@ -485,8 +489,8 @@ and tiehilo, and the routed stage grown to use every core cell) and
        step to ngspice with ``reltol=1e-5`` in every simulation, because
        at the default 1e-3 the free step moved dlyr_m's rise at ss by 10%
        and inv_1's fall by up to 18 ps. The arcs check then agrees within
-       its 5% or 2 ps at every point it simulates, and the three corners
-       take 96 s on two cores.
+       its 5% or 2 ps at every point it simulates. The README gives the
+       characteriser's time in a CI run on two cores.
    * - 35
      - A minimum low pulse width on A fails the arcs check on a correct
        cell. arcs wants a cell disturbed 30% short of a stated width, and
@@ -497,8 +501,9 @@ and tiehilo, and the routed stage grown to use every core cell) and
        the recovery rows. Liberty carries min_pulse_width_low on A only
        where the arcs check can judge it as stated.
      - The dlyr_m_recovery row at three corners. ``make lib`` measures the
-       least low time (0.159 ns at tt, 0.220 ns at ss and 0.125 ns at ff on
-       commit f7c88e0) and the delay cell's guide states it. The arcs
+       least low time at three input slews (at 0.1225 ns, 0.240 ns at tt
+       and 0.301 ns at ss on commit 5c64f2c) and the delay cell's guide
+       states it. The arcs
        check does not simulate a pulse width on a combinational cell, so
        the Liberty carries none, and a ``tool:`` row in signoff/pending
        says so.
@@ -601,3 +606,59 @@ and tiehilo, and the routed stage grown to use every core cell) and
        nand4_1 with every input high at tt.
      - tests/kit_compare.test, compare-leak-wired and
        compare-deck-leak-dc, on *Leakage*.
+   * - 45
+     - The 7 by 7 grid missed fresh ngspice by more than 5% and 2 ps
+       between its points, always fast: inv_1's fall at ff read 40.0
+       against 46.9 ps at a slew of 1.075 ns and 6.5 fF (-14.7%), and 36
+       midpoints missed over the cells and corners. The arcs check looks
+       at grid points and bends only, so nothing caught it.
+     - medium
+     - The slew index gains 0.4287, 0.988 and 1.217 ns and the load index
+       15.5 fF. ``make lib-midpoints`` runs the midpoints again: on commit
+       5c64f2c 4 of 5292 points miss, inv_1's fall at ff at 1.36 ns and
+       3.6 to 9.5 fF, where the delay crosses zero (27.3 against 31.3 ps),
+       and signoff/pending lists them.
+     - ``make lib-midpoints`` (tests/lib_midpoints.test for its
+       comparison), on *Characterisation*.
+   * - 46
+     - The least low time was measured at a 0.01 ns slew only. At 0.1225
+       ns it is 0.241 ns at tt and 0.301 ns at ss, and a 0.25 ns low pulse
+       at ss brought the next rise 15.8% early (2.787 against 3.311 ns),
+       while the characteriser reported 0.220 ns.
+     - medium
+     - The sweep runs at 0.01, 0.1225 and 0.2823 ns, and the guide gives
+       the time for each slew beside the 1 ns that the recovery rows judge.
+     - ``make lib`` (build/lib/at12t_least_low.txt) and the char-least-low
+       tests in tests/char.test, on *Characterisation*.
+   * - 47
+     - Energies were not settled at ngspice's own step. dlyr_m's rise
+       energy at ss moved by up to 7% against a run with a maximum step of a
+       500th of the window, and a longer window moved it by 19%, because
+       the default chgtol of 1e-14 C is a third of the charge of an edge.
+     - low
+     - ``chgtol=1e-15`` in the ``[spice]`` options, for the characteriser
+       and ``signoff`` alike. In a scratch run of dlyr_m's 7 by 7 deck at
+       ss (not committed) its energies then lay within 1.7% of the
+       fine-step run, for 36 s against 26 s per deck.
+     - signoff's arcs check within its factor of 1.35; the ideal cell's
+       energy in tests/char.test, on *Characterisation*.
+   * - 48
+     - A simulation that failed stopped the run naming the deck, not the
+       arc and point: a deck holds up to 196 trials.
+     - low
+     - Each trial writes a marker to standard error before it runs, and the
+       error names the trial whose marker comes before the failure.
+       Standard error is opened for appending so that the markers stay in
+       order with ngspice's own messages.
+     - char-failed-simulation in tests/char.test, on *Characterisation*.
+   * - 49
+     - The tap bench could not fail on the wells. Its extracted netlist
+       holds no tie or diode, so tap_well_leak gave the same 1.6 fA on a
+       tap with no well ties as on the real one.
+     - low
+     - tap_well_leak is dropped. tap_rail_leak stays, because a path
+       between the rails fails it, and the ties are judged in the layout
+       by lvs and, in a routed block, by the DRC deck's well and latch-up
+       rules.
+     - The routed check, on *Routed block*.
+

@@ -102,6 +102,7 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 | `make` or `make cells` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
 | `make dlyr L=3.2` | builds a delay cell with Mn2 3.2 um long, and a sign-off configuration for it, into `build/dlyr/NAME/` (see Delay cells of your own length) |
 | `make lib` | builds, extracts every cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/` and writes the Verilog models into `build/verilog/at12t.v` (see `doc/characterisation.rst`) |
+| `make lib-midpoints` | characterises, then simulates every cell again between the points of the committed Liberty tables and writes `build/lib_midpoints/report.txt` |
 | `make views` | builds and characterises, then copies the LEF files into `lef/`, the generated schematics into `schematics/`, the Liberty files into `lib/` and the Verilog models into `verilog/`, which are committed |
 | `make test` | runs `make tcltest`, `make sizing` and `make signoff` in turn |
 | `make tcltest` | runs `make lib`, then the Tcl tests in `tests/` under Magic, and writes their report to `build/tcltest.out` |

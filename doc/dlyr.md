@@ -273,15 +273,15 @@ signoff extracts the layout with Magic, with the resistance of li1, poly and met
 
 Wire resistance slows the rise by 3.7% at ss, 6.0% at tt and 9.0% at ff, enough to move a pick out of its 1% window, so every extracted figure of the library includes it. Every dlyr_m row is met at all three corners: the rise lies 0.05% from 2.0 ns at tt, fall over rise is at most 0.075, both levels are within 0.003 mV of their rails, and the change after a 1 ns low phase is at most -0.14%. Magic finds 18.9 fF of wiring capacitance in the cell.
 
-The least low time of the delay cell is the narrowest low pulse on A, from 50% to 50%, after which the next rise of dlyr_m comes within 5% of its delay after 20 ns low. `make lib` measures it on the extracted cell at an input slew of 0.01 ns and a load of 9.49 fF (`build/lib/at12t_least_low.txt`, run on commit f7c88e0):
+The least low time of the delay cell is the narrowest low pulse on A, from 50% to 50%, after which the next rise of dlyr_m comes within 5% of its delay after 20 ns low. `make lib` measures it on the extracted cell at a load of 9.49 fF and three input slews (`build/lib/at12t_least_low.txt`, run on commit 5c64f2c). Where the cell follows every pulse that fits the input's ramp, the table gives the narrowest such pulse.
 
-| Corner | Least low time (ns) | Widest pulse missed (ns) |
-|---|---|---|
-| tt, 1.8 V, 25 C | 0.159 | 0.150 |
-| ss, 1.6 V, 100 C | 0.220 | 0.210 |
-| ff, 1.95 V, -40 C | 0.125 | 0.120 |
+| Corner | Slew 0.01 ns | Slew 0.1225 ns | Slew 0.2823 ns |
+|---|---|---|---|
+| tt, 1.8 V, 25 C | 0.159 ns | 0.240 ns | 0.500 ns, every pulse followed |
+| ss, 1.6 V, 100 C | 0.219 ns | 0.301 ns | 0.500 ns, every pulse followed |
+| ff, 1.95 V, -40 C | 0.125 ns | 0.210 ns, every pulse followed | 0.500 ns, every pulse followed |
 
-A shorter pulse gives the joints of Mn2 too little time to reset, and the shortest ones do not take Y below half swing at all. The specification judges the low time at 1 ns instead: after a 1 ns low phase the next rise comes at most 0.14% early at the specification's corners (the recovery rows, which allow 5%), and after 0.3 ns low the sizing study finds at most -0.30% at 4.5 um and -2.78% at 10 um, and -0.69% and -5.20% at ss, 1.6 V, -40 C (see Sweep). A pipeline whose request line stays low for 1 ns or more between tokens gets the calibrated delay. The Liberty files carry no `min_pulse_width_low` on A, because the arcs check of `signoff` does not simulate a pulse width on a combinational cell.
+A slower input edge needs a wider pulse, because the cell sees A low only while it is below its switching point. A shorter pulse gives the joints of Mn2 too little time to reset, and the shortest ones do not take Y below half swing at all. The specification judges the low time at 1 ns instead: after a 1 ns low phase the next rise comes at most 0.14% early at the specification's corners (the recovery rows, which allow 5%), and after 0.3 ns low the sizing study finds at most -0.30% at 4.5 um and -2.78% at 10 um, and -0.69% and -5.20% at ss, 1.6 V, -40 C (see Sweep). A pipeline whose request line stays low for 1 ns or more between tokens gets the calibrated delay. The Liberty files carry no `min_pulse_width_low` on A, because the arcs check of `signoff` does not simulate a pulse width on a combinational cell.
 
 ### Leakage
 
