@@ -87,23 +87,29 @@ proc char::spice_options {config} {
 
 # Check the table indices
 
+# Check that points lie in the range and rise; what names them in errors
+proc char::check_points {values range what} {
+    lassign $range low high
+    set previous ""
+    foreach value $values {
+        set value [number $value "$what point"]
+        if {$value < $low || $value > $high} {
+            error "char: $what point $value lies outside $low to $high"
+        }
+        if {$previous ne "" && $value <= $previous} {
+            error "char: $what point $value does not rise from $previous"
+        }
+        set previous $value
+    }
+}
+
 proc char::check_index {values range what} {
     variable least_points
     lassign $range low high
     if {[llength $values] < $least_points} {
         error "char: the $what index has [llength $values] points, fewer than $least_points"
     }
-    set previous ""
-    foreach value $values {
-        set value [number $value "$what index point"]
-        if {$value < $low || $value > $high} {
-            error "char: $what index point $value lies outside $low to $high"
-        }
-        if {$previous ne "" && $value <= $previous} {
-            error "char: $what index point $value does not rise from $previous"
-        }
-        set previous $value
-    }
+    check_points $values $range "$what index"
     if {[lindex $values 0] != $low || [lindex $values end] != $high} {
         error "char: the $what index must run from $low to $high, not\
             [lindex $values 0] to [lindex $values end]"
@@ -126,20 +132,8 @@ proc char::use_probe_grid {probe_slews probe_loads} {
     variable probe
     variable slew_range
     variable load_range
-    foreach values [list $probe_slews $probe_loads] range [list $slew_range $load_range] what {slew load} {
-        lassign $range low high
-        set previous ""
-        foreach value $values {
-            set value [number $value "probe $what point"]
-            if {$value < $low || $value > $high} {
-                error "char: probe $what point $value lies outside $low to $high"
-            }
-            if {$previous ne "" && $value <= $previous} {
-                error "char: probe $what point $value does not rise from $previous"
-            }
-            set previous $value
-        }
-    }
+    check_points $probe_slews $slew_range "probe slew"
+    check_points $probe_loads $load_range "probe load"
     set slews $probe_slews
     set loads $probe_loads
     set probe 1
@@ -400,7 +394,6 @@ proc char::least_low_lines {cell vdd output} {
     variable delay_share
     variable slew_low
     variable slew_high
-    variable lead_ns
     set sweep [dict get $cell least_low]
     set pin [dict get $cell inputs]
     if {[llength $pin] != 1} {

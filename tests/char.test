@@ -88,6 +88,14 @@ tcltest::test char-grid-garbled {a garbled index point fails} -body {
     char::check_grid [lreplace $char::slews 2 2 0.05x] $char::loads
 } -returnCodes error -result {char: slew index point is not a number: '0.05x'}
 
+tcltest::test char-probe-past {a probe grid point just past 0.18 pF is refused} -body {
+    char::use_probe_grid {0.1 0.2} {0.01 0.1801}
+} -returnCodes error -result {char: probe load point 0.1801 lies outside 0.0005 to 0.18}
+
+tcltest::test char-probe-order {a probe grid out of order is refused} -body {
+    char::use_probe_grid {0.2 0.1} {0.01}
+} -returnCodes error -result {char: probe slew point 0.1 does not rise from 0.2}
+
 # Arcs from functions
 
 tcltest::test char-arcs-nand4 {every nand4 input is negative unate with the others high} -body {
@@ -216,7 +224,7 @@ tcltest::test char-leakage-negative {a state that gives power back fails} -body 
 
 # Ideal cells through ngspice
 
-tcltest::test char-ideal-delay {delays and slews match the switch's RC by hand} -body {
+tcltest::test char-ideal-delay {delays and slews are the switch's R C ln 2 and R C ln 4} -body {
     set tables [char_test::characterise ideal_inv]
     set arc [dict get $tables arcs A]
 
@@ -309,7 +317,7 @@ tcltest::test char-liberty-ideal {the ideal cell's Liberty reads back with its t
     set rise [lindex [verilog::groups $timing cell_rise] 0]
     set table [lindex [lindex [dict get $tables arcs A rise] 0 3] 0]
 
-    # Check the file's units by hand: ns, pJ, pF and pW
+    # Check the file's units against the ideal cell: ns, pJ, pF and pW
     set power [lindex [verilog::groups [lindex [verilog::groups $pin internal_power] 0] rise_power] 0]
     set energy [verilog::lookup $power 0.01 0.00949 test]
     set input [lindex [verilog::groups $cell pin] 0]

@@ -16,7 +16,7 @@ The library now holds the row template, four central row cells, the delay genera
 
 Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells, and at12t_dlyr_m with three sky130_fd_sc_hd__dlygate4sd3_1 in series at tt.
 
-The Liberty files `lib/at12t_tt_025C_1v80.lib`, `lib/at12t_ss_100C_1v60.lib` and `lib/at12t_ff_n40C_1v95.lib` and the Verilog models in `verilog/at12t.v` are generated from the extracted cells (see `doc/characterisation.rst`). at12t_dlyr_m is marked `dont_use` and has a footprint of its own, so synthesis and the resizer never pick it. You place it by hand where a request line needs its delay, and keep its input low for at least 1 ns between tokens.
+The Liberty files `lib/at12t_tt_025C_1v80.lib`, `lib/at12t_ss_100C_1v60.lib` and `lib/at12t_ff_n40C_1v95.lib` and the Verilog models in `verilog/at12t.v` are generated from the extracted cells (see `doc/characterisation.rst`). at12t_dlyr_m is marked `dont_use` and has a footprint of its own, so synthesis and the resizer never pick it. You instantiate it in your netlist where a request line needs its delay, and keep its input low for at least 1 ns between tokens.
 
 The length was picked from a sweep of extracted inv_1 and nand4_1 from 0.15 to 0.20 um against the PDK's cells (`make p-length`, `doc/p_length.rst`), as the longest whose rise delay stays at or below the PDK cell's at tt and ss. At 0.18 um inv_1 rises 0.1 ps later than the PDK's inverter at tt, and nand4_1 would need six sites. The cells still leak more than twice as much as the PDK's when a p device is off: up to 8 times at tt and 236 times at ss, 100 C, where the high-threshold device gains most. No length up to 0.20 um reaches twice the PDK's leakage at ss while it keeps the rise delay, so this stays an open row in `signoff/pending`.
 
@@ -137,15 +137,14 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 58a358f, with the logic cells' p devices at 0.17 um, ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, rebuilt and faults pass on the five cells, and at12t_dlyr_m meets its five specification rows at every corner. What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 5c64f2c ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the five cells, at12t_dlyr_m meets its five specification rows at every corner, and the tap meets its own row. What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
 | routed | no placed and routed block yet |
-| logic, liberty, arcs | no Liberty or Verilog model yet |
 | spec | no at12t_dlyr_s or at12t_dlyr_l, no track bench and no stage bench yet |
 
-The project's own open rows include the logic cells' leakage, which is still up to 8 times the PDK cells' at tt and 236 times at ss (see Cells).
+The project's own open rows include the logic cells' leakage, which is still up to 8 times the PDK cells' at tt and 236 times at ss (see Cells), four points between the Liberty grid's points where inv_1's fall misses a fresh simulation (see `doc/characterisation.rst`), and the delay cell's low pulse width, which the arcs check cannot judge on a combinational cell, so the Liberty carries none.
 
 ## Open items
 
@@ -155,14 +154,15 @@ The project's own open rows include the logic cells' leakage, which is still up 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 58a358f, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 398 s. `make sizing` must stay under 3 minutes on two cores. It took 174 s in that run, close to the limit, against 117 to 165 s in earlier runs. What part of the rise comes from the nand4_1 chains with 0.17 um p devices and what part from the machine was not measured. The budget of 60 minutes is timed again as the characterisation, the block and the studies are added. `make compare` and `make p-length` are not part of CI. `make compare` took 105 s on commit 9b104e1, against 41 s on commit 89ad04a before it compared the delay cell, whose two decks run a 73 ns transient each. `make p-length` took 142 s on commit 71c87d9.
+A whole run of `.ci/run` on a clean clone of commit 5c64f2c, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 497 s. The characterisation of the three corners must stay under 8 minutes on two cores, and `make sizing` under 3 minutes. `make lib` took 206 s in that run, of which 201 s were the 15 ngspice runs. `make sizing` took 121 s and the Tcl tests 95 s, against 174 s and 161 s on commit 58a358f. Every ngspice run of the benches now starts with one thread (see `doc/characterisation.rst`), but how much of the drop comes from that and how much from the machine was not measured. The budget of 60 minutes is timed again as the block and the studies are added. `make compare`, `make p-length` and `make lib-midpoints` are not part of CI. `make compare` took 105 s on commit 9b104e1, against 41 s on commit 89ad04a before it compared the delay cell, whose two decks run a 73 ns transient each. `make p-length` took 142 s on commit 71c87d9, and `make lib-midpoints` 66 s on eight cores on commit 5c64f2c.
 
 | Stage | Time on two cores |
 |---|---|
-| Tcl tests (`make tcltest`) | 161 s |
-| `make sizing` | 174 s |
-| Cells (`make cells`) | 5 s |
-| `signoff run`, four planted faults included | 57 s |
-| Whole run | 398 s |
+| Cells (`make cells`) | 4 s |
+| Extraction and characterisation (`make lib`) | 206 s |
+| Tcl tests (`make tcltest`) | 95 s |
+| `make sizing` | 121 s |
+| `signoff run`, five planted faults included | 71 s |
+| Whole run | 497 s |
 
-An earlier run in the same way on commit 212d3f5 took 363 s (135 s in the Tcl tests, 165 s in `make sizing`, 5 s for the cells and 58 s in `signoff run`), so stage times on this machine vary between runs.
+An earlier run in the same way on commit 58a358f, before the characterisation, took 398 s (161 s in the Tcl tests, 174 s in `make sizing`, 5 s for the cells and 57 s in `signoff run`), so stage times on this machine vary between runs.
