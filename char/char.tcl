@@ -264,6 +264,18 @@ proc char::constant {level vdd} {
     return "\[ 0 $value 1 $value \]"
 }
 
+# Return the title, models, netlist, temperature and options of a deck
+proc char::header {name corner netlist models options} {
+    set lines [list "* at12t characterisation of $name at [dict get $corner name]" \
+        ".lib $models [dict get $corner process]" \
+        ".include $netlist" \
+        ".temp [dict get $corner temp]"]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
+    return $lines
+}
+
 # Return {text trials keys}: the deck, each trial's description by index,
 # and every key its output must print
 proc char::deck {name cell corner netlist models options} {
@@ -287,13 +299,7 @@ proc char::deck {name cell corner netlist models options} {
         }
     }
 
-    lappend lines "* at12t characterisation of $name at [dict get $corner name]" \
-        ".lib $models [dict get $corner process]" \
-        ".include $netlist" \
-        ".temp [dict get $corner temp]"
-    if {$options ne ""} {
-        lappend lines ".options $options"
-    }
+    set lines [header $name $corner $netlist $models $options]
     lappend lines "" "* Feed the supply, the inputs and the load" "vpwr vpwr 0 $vdd"
     foreach pin $inputs {
         lappend lines "v_$pin [node $pin] 0 pwl(0 0 1 0)"
@@ -522,13 +528,7 @@ proc char::simulate {runs jobs plan} {
 proc char::tap_deck {name corner netlist models options} {
     set vdd [dict get $corner vdd]
     set ports [spice::subckt_ports char $netlist $name]
-    lappend lines "* at12t characterisation of $name at [dict get $corner name]" \
-        ".lib $models [dict get $corner process]" \
-        ".include $netlist" \
-        ".temp [dict get $corner temp]"
-    if {$options ne ""} {
-        lappend lines ".options $options"
-    }
+    set lines [header $name $corner $netlist $models $options]
     lassign [leakage_lines {} $vdd] leak_lines trials
     lappend lines "" "* Feed the supply" "vpwr vpwr 0 $vdd" [instance $name $ports] "" ".control" \
         {*}$leak_lines "" ".endc" ".end"

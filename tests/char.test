@@ -271,6 +271,12 @@ tcltest::test char-ideal-positive-start-high {a cell that starts high measures i
         [expr {abs($fall / (1e4 * $c * log(2) * 1e9) - 1) < 0.02}]
 } -result {1 1}
 
+tcltest::test char-one-thread {every run folder starts ngspice with one thread} -body {
+    char_test::characterise ideal_inv
+    set folder [lindex [glob -directory $char_test::scratch ideal_inv-*] 0]
+    regexp -line {^set num_threads=1$} [char_test::read_text [file join $folder .spiceinit]]
+} -result 1
+
 tcltest::test char-stuck-no-edge {a cell whose output never moves fails with its cell, arc and point} -body {
     char_test::characterise stuck_inv
 } -returnCodes error -result {char: stuck_inv at test, arc A to the output at slew 0.01 ns and load 0.0005 pF: measurement d1 found no edge or value}
