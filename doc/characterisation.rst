@@ -145,4 +145,4 @@ The arcs check compares the tables with ngspice at grid points and bends only. `
 Run time
 --------
 
-The characteriser starts one ngspice run for each cell and corner, 15 in all, and runs as many at once as the machine has cores. The delay cell's decks take longest, because each also sweeps the low pulses. ``make lib`` took 119 s on eight cores on commit 5c64f2c, and 206 s on two cores in a CI run on the same commit, against a budget of 8 minutes.
+The characteriser starts one ngspice run for each cell and corner, 15 in all, and runs as many at once as the machine has cores. The delay cell's decks take longest, because each also sweeps the low pulses. ``make lib`` took 119 s on eight cores on commit 5c64f2c, and 206 s on two cores in a CI run on the same commit (209 s on commit 1b20eba), against a budget of 8 minutes.
