@@ -157,6 +157,40 @@ proc spice::parse {prefix tag output keys {where ""}} {
     return $values
 }
 
+# Read the solver options that signoff/at12t.toml gives every simulation.
+# Every deck and configuration that the project writes takes them from
+# here, so none can hold a copy that differs.
+proc spice::options {prefix config} {
+    set text [read_text $prefix $config "sign-off configuration"]
+    set section ""
+    set found {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\[\[?([^\]]+)\]} $line -> section]} {
+            continue
+        }
+        if {$section ne "spice" || ![regexp {^options\s*=} $line]} {
+            continue
+        }
+        if {![regexp {^options\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> options]} {
+            error "$prefix: $config line $number: garbled options line '$line'"
+        }
+        if {[string trim $options] eq ""} {
+            error "$prefix: $config line $number: the options under \[spice\] are empty"
+        }
+        lappend found $options
+    }
+    if {[llength $found] > 1} {
+        error "$prefix: $config has [llength $found] options lines under \[spice\]"
+    }
+    if {![llength $found]} {
+        error "$prefix: $config has no options line under \[spice\]"
+    }
+    return [lindex $found 0]
+}
+
 # Read netlists and abstracts
 
 proc spice::read_text {prefix path what} {

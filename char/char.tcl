@@ -71,18 +71,7 @@ proc char::number {text what} {
 # Read the options that signoff gives every simulation, so that the tables
 # come from the same solver settings as the checks that judge them
 proc char::spice_options {config} {
-    set text [spice::read_text char $config "sign-off configuration"]
-    set section ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^\[([^\]]+)\]} $line -> section]} {
-            continue
-        }
-        if {$section eq "spice" && [regexp {^options\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> options]} {
-            return $options
-        }
-    }
-    error "char: $config has no options line under \[spice\]"
+    return [spice::options char $config]
 }
 
 # Check the table indices
