@@ -8,8 +8,13 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
 CONFIG := signoff/at12t.toml
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 
-.PHONY: all cells lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+# Stop with one line before Magic or ngspice starts when a file of the PDK
+# is missing, rather than with the traceback of a failed drawing
+pdk_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; PDK_ROOT is '$(PDK_ROOT)' and must hold the $(PDK) PDK))
+
+.PHONY: all cells pdk-models lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
 
 all: cells
 
@@ -17,6 +22,7 @@ all: cells
 # because Magic 8.3 has dropped a cell's second n+ mask hint after other
 # cells were drawn in the same run
 cells:
+	$(call pdk_file,$(MAGICRC),cells)
 	@mkdir -p build/cells
 	@start=$$(date +%s); \
 	for cell in $(CELLS); do \
@@ -32,6 +38,7 @@ cells:
 dlyr: export DLYR_LENGTH = $(L)
 dlyr: export DLYR_NAME = $(NAME)
 dlyr:
+	$(call pdk_file,$(MAGICRC),dlyr)
 	@mkdir -p build/dlyr
 	@$(MAGIC) cells/build.tcl --dlyr "$$DLYR_LENGTH" --name "$$DLYR_NAME" > build/dlyr/build.log 2>&1; \
 	status=$$?; grep '^build' build/dlyr/build.log; \
@@ -42,7 +49,7 @@ dlyr:
 
 # Liberty at the three corners from the extracted netlists, and the
 # Verilog models from the typical Liberty
-lib: cells
+lib: pdk-models cells
 	@start=$$(date +%s); \
 	signoff extract $(CONFIG) $(CELLS) || exit 1; \
 	tclsh char/run.tcl --cells "$(CELLS)" || exit 1; \
@@ -53,6 +60,10 @@ lib: cells
 # (a study, not in CI)
 lib-midpoints: lib
 	tclsh benches/lib_midpoints.tcl
+
+# the models that the characteriser's ngspice runs load
+pdk-models:
+	$(call pdk_file,$(MODELS),lib)
 
 # committed copies of the built views
 views: lib

@@ -1,6 +1,7 @@
 # at12t cell build
 
 source [file join [file dirname [file normalize [info script]]] library.tcl]
+source [file join $at12t_root benches spice.tcl]
 
 # Put a cell's name in place of {cell} in a folder or file
 proc at12t::for_cell {pattern name} {
@@ -29,8 +30,8 @@ proc at12t::write_bench {path name length} {
 
 # Write a sign-off configuration that lists one cell from its own folders,
 # for signoff extract and signoff sim; the library's own configuration
-# never sees it
-proc at12t::write_config {path name length gdsdir lefdir schematicdir bench} {
+# never sees it, but gives it its solver options
+proc at12t::write_config {path name length gdsdir lefdir schematicdir bench options library} {
     set gds [file join $gdsdir $name.gds]
     set schematic [file join $schematicdir $name.spice]
     set lef [list [file join $lefdir $name.lef] [file join $lefdir at12t_site.lef]]
@@ -48,14 +49,66 @@ proc at12t::write_config {path name length gdsdir lefdir schematicdir bench} {
     puts $out "lef = \[\"[join $lef {", "}]\"\]"
     puts $out "parasitics = \"rc\""
     puts $out ""
+    puts $out "# solver options of $library"
     puts $out "\[spice\]"
-    puts $out "options = \"rshunt=1e12\""
+    puts $out "options = \"$options\""
     puts $out ""
     puts $out "\[\[bench\]\]"
     puts $out "name = \"dlyr_user\""
     puts $out "deck = \"$bench\""
     puts $out "may_fail = \[\"dlyr_rise_20\", \"dlyr_fall\", \"dlyr_rise_1\"\]"
     close $out
+}
+
+# Return the length of Mn2 that a cell's schematic states, or "" when
+# there is no schematic or it states none
+proc at12t::drawn_length {path} {
+    if {![file isfile $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\* Mn2 L = ([0-9.]+) um in } $text -> length]} {
+        return ""
+    }
+    return $length
+}
+
+# Empty every folder named after the cell, so that no file of an earlier
+# drawing (an extracted netlist among them) outlives it, and say which
+# length was replaced. Folders of other names are left as they are.
+proc at12t::clear_folders {name folders schematicdir} {
+    set own {}
+    foreach folder $folders {
+        if {[file tail [file normalize $folder]] eq $name && [file exists $folder]} {
+            lappend own [file normalize $folder]
+        }
+    }
+    set own [lsort -unique $own]
+    if {![llength $own]} {
+        return
+    }
+    set length [drawn_length [file join $schematicdir $name.spice]]
+    foreach folder $own {
+        file delete -force $folder
+    }
+    set where [join [lmap folder $own {relative $folder}] ", "]
+    if {$length eq ""} {
+        puts "build: $name replaces the cell in $where, whose length its schematic does not state"
+    } else {
+        puts "build: $name replaces the cell of L = $length um in $where"
+    }
+}
+
+# Return a path relative to the project's root where it lies inside it
+proc at12t::relative {path} {
+    set root [file normalize $::at12t_root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
 }
 
 # Read the command line after the script's own name
@@ -66,14 +119,14 @@ proc at12t::build_main {argv} {
     set names {}
     while {[llength $args]} {
         set args [lassign $args word]
-        if {$word in {--gds --lef --schematics --config --dlyr --name --p-length}} {
+        if {$word in {--gds --lef --schematics --config --dlyr --name --p-length --library-config}} {
             set args [lassign $args value]
             dict set options $word $value
         } else {
             lappend names $word
         }
     }
-    foreach option {--gds --lef --schematics --config} {
+    foreach option {--gds --lef --schematics --config --library-config} {
         if {[dict exists $options $option] && [dict get $options $option] eq ""} {
             error "at12t: $option needs a folder or file"
         }
@@ -107,18 +160,25 @@ proc at12t::build_main {argv} {
             error "at12t: --dlyr draws a delay cell of its own and takes no registered cell ([join $names {, }])"
         }
         set options [dict merge [dict create --gds build/dlyr/{cell} --lef build/dlyr/{cell} \
-            --schematics build/dlyr/{cell} --config build/dlyr/{cell}/{cell}.toml --name ""] $options]
+            --schematics build/dlyr/{cell} --config build/dlyr/{cell}/{cell}.toml --name "" \
+            --library-config signoff/at12t.toml] $options]
         set length [dict get $options --dlyr]
         set start [::tcl::clock::milliseconds]
+
+        # read the library's solver options before anything is drawn
+        set library [dict get $options --library-config]
+        set solver [spice::options dlyr $library]
+
         set name [dlyr $length [dict get $options --name]]
         foreach {option variable} {--gds gdsdir --lef lefdir --schematics schematicdir --config config} {
             set $variable [for_cell [dict get $options $option] $name]
         }
+        clear_folders $name [list $gdsdir $lefdir $schematicdir [file dirname $config]] $schematicdir
         write_views $gdsdir $lefdir $schematicdir
         write_site_lef [file join $lefdir at12t_site.lef]
         set bench [file join [file dirname $config] ${name}_bench.spice]
         write_bench $bench $name $length
-        write_config $config $name $length $gdsdir $lefdir $schematicdir $bench
+        write_config $config $name $length $gdsdir $lefdir $schematicdir $bench $solver $library
         set seconds [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]
         puts [format "build: %s written (%.1f s)" $name $seconds]
         foreach folder [lsort -unique [list $gdsdir $lefdir $schematicdir]] {

@@ -9,6 +9,30 @@ at12t::register at12t_dlyr_m {at12t::dlyr 4.52 at12t_dlyr_m}
 namespace eval at12t::dlyr {
     # Mn2 is drawn in at most two rows of this many segments
     variable row_segments 2
+
+    # folders of the library's own views, committed and built
+    variable library_folders {
+        lef lib schematics verilog calibration
+        build/gds build/lef build/schematics build/lib build/verilog build/extracted
+    }
+}
+
+# Return name -> file for every file in the library's folders, the name
+# being the file's name up to its first dot, in lower case so that a name
+# that differs only in case counts too
+proc at12t::dlyr::library_files {} {
+    variable library_folders
+    set files [dict create at12t_site lef/at12t_site.lef]
+    foreach folder $library_folders {
+        foreach path [lsort [glob -nocomplain -directory [file join $::at12t_root $folder] *]] {
+            set tail [file tail $path]
+            set stem [string tolower [lindex [split $tail .] 0]]
+            if {![dict exists $files $stem]} {
+                dict set files $stem [file join $folder $tail]
+            }
+        }
+    }
+    return $files
 }
 
 # Check a length as typed and return it on the grid; draws nothing. The
@@ -85,6 +109,10 @@ proc at12t::dlyr {length {name ""}} {
     }
     if {$name in [at12t::known_cells] && $name ne $at12t::building} {
         error "dlyr: $name is a library cell, which only the library's build draws; give the delay cell another name"
+    }
+    set files [dlyr::library_files]
+    if {$name ne $at12t::building && [dict exists $files [string tolower $name]]} {
+        error "dlyr: $name would share its file names with the library's [dict get $files [string tolower $name]]; give the delay cell another name"
     }
 
     # Magic keeps the first layout of a name and would widen it with the

@@ -1,14 +1,20 @@
 # at12t Liberty writer
 
 namespace eval char {
-    variable delay_template at12t_delay_7x7
-    variable energy_template at12t_energy_7x7
     variable pg_pins {
         VPWR {pg_type primary_power bias VPB}
         VGND {pg_type primary_ground bias VNB}
         VPB {pg_type nwell}
         VNB {pg_type pwell}
     }
+}
+
+# Return the name of a table template, which gives its grid as slews by
+# loads: at12t_delay_10x8
+proc char::template {kind} {
+    variable slews
+    variable loads
+    return at12t_${kind}_[llength $slews]x[llength $loads]
 }
 
 proc char::value {number} {
@@ -59,8 +65,8 @@ proc char::mean {values} {
 }
 
 proc char::cell_lines {name cell area tables} {
-    variable delay_template
-    variable energy_template
+    set delay_template [template delay]
+    set energy_template [template energy]
     variable loads
     variable slews
     set leakages [dict get $tables leakage]
@@ -133,8 +139,8 @@ proc char::cell_lines {name cell area tables} {
 
 # Return a whole Liberty file. cells holds name -> {cell area tables}.
 proc char::liberty {corner_name corner cells source} {
-    variable delay_template
-    variable energy_template
+    set delay_template [template delay]
+    set energy_template [template energy]
     variable slews
     variable loads
     variable delay_share

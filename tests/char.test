@@ -343,3 +343,48 @@ tcltest::test char-liberty-identical {the same tables give the same file} -body 
     set cells [dict create ideal_inv [list $char_test::ideal 1.0 $tables]]
     string equal [char::liberty test {vdd 1.8 temp 25} $cells x] [char::liberty test {vdd 1.8 temp 25} $cells x]
 } -result 1
+
+# Template names give the grid
+
+# Return name -> {slews loads} of every table template in a Liberty text
+proc char_test::templates {text} {
+    set found {}
+    foreach {all name index_1 index_2} [regexp -all -inline \
+            {(?:lu_table_template|power_lut_template) \("([^"]+)"\) \{[^\}]*?index_1 \("([^"]*)"\);[^\}]*?index_2 \("([^"]*)"\);} $text] {
+        dict set found $name [list [llength [split $index_1 ,]] [llength [split $index_2 ,]]]
+    }
+    return $found
+}
+
+tcltest::test char-template-library {the library's templates are named for 10 slews by 8 loads} -body {
+    list [char::template delay] [char::template energy]
+} -result {at12t_delay_10x8 at12t_energy_10x8}
+
+tcltest::test char-template-probe {a probe grid renames the templates in the file's header and tables} -body {
+    set saved [list $char::slews $char::loads $char::probe]
+    set tables [char_test::characterise ideal_inv]
+    try {
+        set char::slews {0.01 0.1225 1.5}
+        set char::loads {0.0005 0.18}
+        set text [char::liberty test {vdd 1.8 temp 25} [dict create ideal_inv [list $char_test::ideal 1.0 $tables]] x]
+    } finally {
+        lassign $saved char::slews char::loads char::probe
+    }
+    list [char_test::templates $text] [regexp -all {cell_rise \("at12t_delay_3x2"\)} $text]
+} -result {{at12t_delay_3x2 {3 2} at12t_energy_3x2 {3 2}} 1}
+
+tcltest::test char-template-committed {every committed Liberty file names its templates for their grids} -body {
+    set wrong {}
+    foreach path [lsort [glob lib/*.lib]] {
+        set templates [char_test::templates [char_test::read_text $path]]
+        if {[dict size $templates] != 2} {
+            lappend wrong "$path has [dict size $templates] templates"
+        }
+        dict for {name grid} $templates {
+            if {![string match *_[join $grid x] $name]} {
+                lappend wrong "$path: $name holds [join $grid { by }]"
+            }
+        }
+    }
+    set wrong
+} -result {}

@@ -99,6 +99,39 @@ foreach {label name message} {
     } -result [list 1 $message 0]
 }
 
+# Names of the library's files are refused, in any case, and a name one
+# letter longer is drawn
+foreach {label name message} {
+    site     at12t_site         {dlyr: at12t_site would share its file names with the library's lef/at12t_site.lef; give the delay cell another name}
+    liberty  at12t_tt_025c_1v80 {dlyr: at12t_tt_025c_1v80 would share its file names with the library's lib/at12t_tt_025C_1v80.lib; give the delay cell another name}
+    past-cell at12t_inv_1x      {}
+} {
+    tcltest::test dlyr-name-file-$label "the name $name is checked against the library's files" -body {
+        set code [catch {at12t::dlyr 1.0 $name} message]
+        list $code $message [expr {[cellname list exists ${name}_draw] ne "0"}]
+    } -result [expr {$message eq "" ? [list 0 $name 1] : [list 1 $message 0]}]
+}
+
+tcltest::test dlyr-name-file-past {at12t_sites, one letter past the site's name, is drawn} -body {
+    list [catch {at12t::dlyr 1.0 at12t_sites} message] $message
+} -result {0 at12t_sites}
+
+tcltest::test dlyr-name-file-folder {a file in any of the library's folders reserves its name, built ones too} -setup {
+    set folder [file join $dlyr_test::scratch library]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder at12t_dlyr_tbuilt.spice] w]
+    set saved $at12t::dlyr::library_folders
+    set at12t::dlyr::library_folders [list [string range $folder [string length $::at12t_root/] end]]
+} -body {
+    set refused [catch {at12t::dlyr 1.0 at12t_dlyr_tbuilt} message]
+    set drawn [catch {at12t::dlyr 1.0 at12t_dlyr_tbuilt2}]
+    list $refused [string match "*would share its file names with the library's build/tests/dlyr/library/at12t_dlyr_tbuilt.spice*" $message] \
+        [cellname list exists at12t_dlyr_tbuilt_draw] $drawn
+} -cleanup {
+    set at12t::dlyr::library_folders $saved
+} -result {1 1 0 0}
+
 tcltest::test dlyr-repeat {a second draw of a name is refused and the first cell stays as drawn} -body {
     at12t::dlyr 1.0 at12t_dlyr_trep
     load at12t_dlyr_trep
