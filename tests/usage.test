@@ -248,16 +248,16 @@ tcltest::test usage-openroad-kept {with set_dont_touch the delay cell stays and 
 tcltest::test usage-openroad-removed {without set_dont_touch remove_buffers removes the delay cell} -body {
     set copy [usage_test::without [file join $usage_test::cases request_openroad.tcl] untouched.tcl {^set_dont_touch }]
     set result [usage_test::openroad $copy]
-    list [dict get $result remove_buffers] [expr {[dict get $result slack] > 0}]
-} -result {{u_inv u_out} 1}
+    list [dict get $result remove_buffers] [dict get $result repair_timing] [dict get $result slack]
+} -result {{u_inv u_out} {u_inv u_out} 0.928}
 
 tcltest::test usage-openroad-repair-timing {without set_dont_touch repair_timing also removes it} -body {
     set copy [usage_test::without [file join $usage_test::cases request_openroad.tcl] timing_only.tcl \
         {^set_dont_touch } {^remove_buffers$}]
     set result [usage_test::openroad $copy]
     list [dict get $result remove_buffers] [dict get $result repair_design] [dict get $result repair_timing] \
-        [expr {[dict get $result slack] > 0}]
-} -result {{u_delay u_inv u_out} {u_delay u_inv u_out} {u_inv u_out} 1}
+        [dict get $result slack]
+} -result {{u_delay u_inv u_out} {u_delay u_inv u_out} {u_inv u_out} 0.915}
 
 tcltest::test usage-openroad-liberty-dont-touch {dont_touch in the Liberty does not keep the delay cell} -body {
     set liberty [usage_test::read_text $usage_test::typical]
@@ -271,8 +271,9 @@ tcltest::test usage-openroad-liberty-dont-touch {dont_touch in the Liberty does 
     set script [usage_test::read_text [usage_test::without [file join $usage_test::cases request_openroad.tcl] \
         liberty_touch.tcl {^set_dont_touch }]]
     set result [usage_test::openroad [usage_test::write liberty_touch.tcl [string map [list lib/at12t_tt_025C_1v80.lib $copy] $script]]]
-    list [regexp -all {dont_touch : true;} [usage_test::read_text $copy]] [dict get $result remove_buffers]
-} -result {1 {u_inv u_out}}
+    list [regexp -all {dont_touch : true;} [usage_test::read_text $copy]] [dict get $result remove_buffers] \
+        [dict get $result repair_timing] [dict get $result slack]
+} -result {1 {u_inv u_out} {u_inv u_out} 0.928}
 
 tcltest::test usage-openroad-no-slack {output without the worst slack is refused} -body {
     usage_test::openroad_result "request: cells after remove_buffers: u_inv\nrequest: cells after repair_design: u_inv\nrequest: cells after repair_timing: u_inv\n"
