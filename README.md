@@ -26,6 +26,60 @@ In at12t_nand4_1, input A drives the n device next to Y and input D the one next
 
 Each cell has the ports of its schematic in `schematics/`, in this order: inputs, output, VPWR, VGND, VPB, VNB. Magic merges the tap's body labels into its supplies, so the tap's LEF has VPWR and VGND only.
 
+## Using the library
+
+You read the library into OpenSTA, OpenROAD and Icarus Verilog as you would any set of Liberty, LEF and Verilog files. Every example in this section is run by `tests/usage.test` (part of `make tcltest`), and the figures below come from that file on commit 6675a6d. The test needs `sta`, `openroad` and `yosys` on your PATH, and the OpenROAD flow's sky130hd platform under `FLOW_HOME` (default `/opt/orfs/flow`).
+
+### Static timing
+
+`tests/cases/usage/request.v` is a small request line, in which at12t_inv_1 drives at12t_dlyr_m and a second at12t_inv_1 drives the output port. These OpenSTA commands read it with the typical Liberty and report the path for both edges:
+
+    read_liberty lib/at12t_tt_025C_1v80.lib
+    read_verilog tests/cases/usage/request.v
+    link_design request
+    report_checks -unconstrained -endpoint_path_count 2 -digits 3
+
+They are kept in `tests/cases/usage/request_sta.tcl`, so you can run them with `sta -no_init -exit tests/cases/usage/request_sta.tcl`. OpenSTA gives the delay cell distinct rise and fall delays behind inv_1 (test usage-sta-example):
+
+| Edge at u_delay/Y | Delay (ns) |
+|---|---|
+| rise | 1.947 |
+| fall | 0.105 |
+
+The netlist's ports have no input slew and no load, so set them with `set_input_transition` and `set_load` when you time a design of your own.
+
+### Simulation
+
+Each model in `verilog/at12t.v` gives its cell's delays in a specify block, at an input slew of 0.1 ns and a load of 0.01 pF. Icarus Verilog applies them only when you compile with `-gspecify`:
+
+    iverilog -gspecify -o build/dlyr_m_tb.vvp tests/cases/verilog/dlyr_m_tb.v verilog/at12t.v
+    vvp -n build/dlyr_m_tb.vvp
+
+The testbench raises and lowers the delay cell's input and prints when Y follows. With `-gspecify`, Y rises 1.998 ns and falls 0.140 ns after A, the model's delays at the testbench's 1 ps precision (test usage-icarus-specify). Without the option, Y follows A with no delay at all (usage-icarus-plain), so a bundled-data pipeline loses its matched delay in simulation.
+
+### Placement and optimisation
+
+at12t_dlyr_m is marked `dont_use`, which keeps the resizer from inserting it but not from removing it. Its function is Y = A, so OpenROAD treats it as a buffer. You must set `set_dont_touch` on every delay instance before any optimisation (`remove_buffers`, `repair_design`, `repair_timing`):
+
+    set_dont_touch [get_cells -hierarchical -filter "ref_name == at12t_dlyr_m" *]
+
+`tests/cases/usage/request_openroad.tcl` reads the sky130hd platform's technology LEF, the library's LEF files and the typical Liberty, and floor-plans the request line on the at12t site. It constrains the path to 1 ns, so that the delay cell shows as a setup violation, and then runs `remove_buffers`, placement, `repair_design` and `repair_timing` in that order. The table shows whether u_delay is still there after each step.
+
+| Run | After remove_buffers | After repair_timing | Worst slack (ns) | Test |
+|---|---|---|---|---|
+| with `set_dont_touch` | kept | kept | -1.104 | usage-openroad-kept |
+| without `set_dont_touch` | removed | removed | 0.928 | usage-openroad-removed |
+| without `set_dont_touch` and without `remove_buffers` | kept | removed | 0.915 | usage-openroad-repair-timing |
+| `dont_touch : true` on the cell in a copy of the Liberty, no `set_dont_touch` | removed | removed | 0.928 | usage-openroad-liberty-dont-touch |
+
+With `set_dont_touch`, `repair_timing` leaves the cell in place, and the path keeps its violation. A `dont_touch` attribute in the Liberty does not keep the cell, so the command on the instances is needed.
+
+### Synthesis
+
+You cannot synthesise onto the library yet, and have to write your netlists from its cells by hand. ABC's mappers need a 2-input gate, and at12t_inv_1, at12t_buf_2 and at12t_nand4_1 cover no 2-input cut. On a two-input AND (`tests/cases/usage/and2.v`), Yosys's `abc -liberty lib/at12t_tt_025C_1v80.lib` aborts on an assertion in ABC's mapper (`pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY`), and ABC's older `map` stops with "Please make sure that the supergate library has equivalents of AND2 or NAND2" (tests usage-yosys-at12t and usage-yosys-at12t-map).
+
+The cause is the cell set, not the file. The PDK's typical sky130_fd_sc_hd Liberty, with every cell but inv_1, buf_2 and nand4_1 passed to `abc` as `-dont_use`, aborts in the same way (usage-yosys-pdk-three). Once nand2_1 is allowed as well, the AND maps onto one nand2_1 and one inv_1, and with nor2_1 instead, onto one nor2_1 and two inv_1 (usage-yosys-pdk-nand2 and usage-yosys-pdk-nor2). Either 2-input gate lifts the abort. The library's own at12t_nand2_1 and at12t_nor2_1 come in a later release.
+
 ## Delay cell
 
 The delay cell's circuit is sized at schematic level. `schematics/dlyr.tcl` writes its subcircuit for a given length of Mn2, the resistor that sets the delay, and `make sizing` simulates it over corners, temperature and the preceding low time against chains of at12t_nand4_1. The generator `at12t::dlyr L ?name?` in `cells/dlyr.tcl` draws a delay cell for a length of Mn2 and writes its schematic from the same template, so the committed `schematics/at12t_dlyr_*.spice` are generated files. `doc/dlyr.md` describes the circuit, the device sizes, the layout and the results.
