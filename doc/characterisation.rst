@@ -56,7 +56,11 @@ The grid starts from 7 near-geometric points on each index. The slews past 0.28 
    * - Area
      - Width times height from the committed LEF.
 
-The delay cell starts every trial with A high, so that each rise it measures follows 20 ns of A low, as on the delay cell's bench. It is marked ``dont_use`` and has a footprint of its own (``at12t_dlyr``), so synthesis and the resizer never take it for a buffer. Each logic cell's footprint is its own too. The tap has area, footprint and leakage, and is marked ``dont_touch`` and ``dont_use``.
+The tables of every cell share one delay template and one energy template, each named for its grid of slews by loads (``at12t_delay_10x8`` and ``at12t_energy_10x8``).
+
+The delay cell starts every trial with A high, so that each rise it measures follows 20 ns of A low, as on the delay cell's bench. It is marked ``dont_use`` and has a footprint of its own (``at12t_dlyr``), so synthesis and the resizer never insert it as a buffer. Neither keeps OpenROAD's resizer from removing it, so you set ``set_dont_touch`` on each delay instance (README, Using the library). Each logic cell's footprint is its own too. The tap has area, footprint and leakage, and is marked ``dont_touch`` and ``dont_use``.
+
+The Liberty files serve timing and the resizer, not synthesis yet. Yosys's ``abc -liberty`` aborts on them, because inv, buf and nand4 cover no 2-input cut, and it maps once a 2-input gate such as nand2_1 exists.
 
 Every transient leaves its time step to ngspice. Its accuracy comes from ``reltol=1e-5`` and ``chgtol=1e-15`` in the sign-off configuration's ``[spice]`` options, which the characteriser reads and ``signoff`` also applies. At the default reltol of 1e-3 the free step moved inv_1's fall by up to 18 ps and dlyr_m's rise at ss by 10%, and at the default chgtol of 1e-14 C dlyr_m's energy per edge moved by up to 7% against a run with a maximum step of a 500th of the window, where it now stays within 1.7%. A forced small step slows each transient with wire resistance several times. Each ngspice run has a ``.spiceinit`` that sets one thread, because ngspice ignores ``OMP_NUM_THREADS`` and two runs of two threads each on two cores took minutes for a 15 s deck. A failed simulation stops the run with the cell, arc and point of the trial that failed, which the deck names on standard error before each trial.
 
