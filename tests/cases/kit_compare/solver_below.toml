@@ -1,0 +1,7 @@
+# Solver options with rshunt just below the bench's
+
+[library]
+parasitics = "rc"
+
+[spice]
+options = "rshunt=0.999e12"

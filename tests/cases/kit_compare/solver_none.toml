@@ -1,0 +1,4 @@
+# Sign-off configuration without a [spice] section
+
+[library]
+parasitics = "rc"

@@ -1,0 +1,7 @@
+# Solver options line without quotes
+
+[library]
+parasitics = "rc"
+
+[spice]
+options = rshunt=1e15
