@@ -94,7 +94,8 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - high
      - Two fault entries, one for lvs and one for dlyr_m_high. Levels are
        read at fixed times, the delay measures are listed in may_fail, and
-       every run sets rshunt to 1e12 ohm.
+       every sign-off run takes rshunt from the [spice] options of
+       signoff/at12t.toml (1e12 ohm at first, 1e15 ohm since).
      - The fault entries mn6_gate_cut_lvs and mn6_gate_cut_high in
        signoff/at12t.toml, and the bench test dlyr-bench-gate-cut, which
        prints high_mv near 1800 with the delays failed.
