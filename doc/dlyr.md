@@ -52,7 +52,7 @@ L is rounded to the 0.005 um grid. From 0.6 um up to the longest length, 10 um, 
 
 The layout draws the four segments as two rows of two in the p-well half of the row. Two rows of W = 0.61 um with the 0.27 um diffusion spacing between them take 1.49 um, and the room for low-threshold diffusion runs from 0.37 um (0.19 um of implant clearance from VGND and 0.18 um of implant around the diffusion) to 1.87 um (0.34 um below the template's n-well edge), so the gates of both rows share their poly across the gap.
 
-The count starts at 0.6 um so that the shortest four-segment cell stays well below the 0.9 ns end of the calibrated span after extraction. In the design review's run (row 26 of the design review), six segments from 0.9 um gave a floor of 0.789 ns on the schematic and 1.059 ns with 2 fF added on S1 and on every joint, and the step from five to six segments (0.988 to 1.059 ns) held the 1 ns target of dlyr_s. Four 0.15 um segments gave 0.808 ns with the same 2 fF, on the sizing before Mn5 became lvt. Segments of up to 2.5 um are longer than the 2 um of the planning study's long-device runs. The sizing bench reports the peak voltage on their joints (see Sweep).
+The count starts at 0.6 um so that the shortest four-segment cell stays well below the 0.9 ns end of the calibrated span after extraction. The earlier sizing of commit d0f8d0d, with six segments from 0.9 um and Mn5 a regular nfet_01v8, gave its six-segment cells a floor of 0.789 ns on the schematic (at 0.9 um, tt, 25 C, from `tclsh benches/dlyr_sizing.tcl --study --lengths "0.15 0.9 1.5 2.5 3.5 4.5 5.5 7 8.5"` on that commit). The design review (*Design review*, row 26) added 2 fF on S1 and on every joint of that sizing in its own ngspice runs. The floor then rose to 1.059 ns, the step from five to six segments (0.988 to 1.059 ns) held the 1 ns target of dlyr_s, and four 0.15 um segments gave 0.808 ns. These three figures are estimates from those runs, which are not committed and which no target here reproduces, because the sizing bench has no option for the added 2 fF. Segments of up to 2.5 um are longer than the 2 um of the planning study's long-device runs. The planning study is not part of the repository, and no target here reproduces its figures. The sizing bench reports the peak voltage on the joints (see Sweep).
 
 ## Operation
 
@@ -76,7 +76,7 @@ With A high, S1 rests near the Mn3 floor and S2 one threshold below VPWR, so Mn4
 
 The conditions are tt at 25 and 125 C, ss at 1.6 V and 100 C, ff at 1.95 V and -40 C, and ss at 1.6 V and -40 C. The last is not among the specification's corners. It is run because the reduced-swing line has its least headroom there.
 
-The figures below come from `make sizing` on commit df0b6fb, with Mn2 0.61 um wide (155 s on two cores), except those of the chains and the tracking, which come from `make sizing` on the commit that lengthened the logic cells' p devices to 0.17 um (see Chains). The chains run at least a fifth longer than their slowest 42 stages at each corner (4, 6 and 3 ns at tt, ss and ff), and their last stage must have settled by then.
+The figures below come from `make sizing` on commit f6d2e2d, with Mn2 0.61 um wide (131 s on two cores), unless a paragraph names another run. The chains run at least a fifth longer than their slowest 42 stages at each corner (4, 6 and 3 ns at tt, ss and ff), and their last stage must have settled by then.
 
 ### Sweep
 
@@ -96,11 +96,11 @@ Rising delay after 20 ns low (ns), the worst falling over rising delay, and the 
 | 8.5 | 4 | 3.748 | 4.234 | 6.276 | 9.035 | 2.294 | 0.036 | +0.07% (+0.84%) | -0.09% (-0.31%) | -0.54% (-2.51%) |
 | 10 | 4 | 4.663 | 5.326 | 7.792 | 10.461 | 2.837 | 0.029 | +0.06% (+0.77%) | -0.08% (-0.26%) | -2.78% (-5.20%) |
 
-The worst fall over rise is 0.298, at L = 0.15 um and tt, 125 C. The falling delay is 0.101 to 0.104 ns at tt, 0.134 to 0.137 ns at ss and 0.081 to 0.082 ns at ff. Y settled within 0.1 mV of each rail at every point. A 4.2 ns delay at tt needs about 9.2 um on the schematic, four segments of 2.3 um. Note that long segments cost recovery after a very short low phase: at 10 um a 0.3 ns low phase shortens the next delay by 2.78% at ss, 100 C and by 5.20% at ss, -40 C.
+The worst fall over rise is 0.298, at L = 0.15 um and tt, 125 C. The falling delay is 0.101 to 0.104 ns at tt, 0.134 to 0.137 ns at ss and 0.082 ns at ff. An earlier version of this page gave 0.081 to 0.082 ns at ff, which neither this run nor `make sizing` on commit df0b6fb reproduces. Y settled within 0.1 mV of each rail at every point. Interpolated between 8.5 and 10 um, a 4.2 ns delay at tt needs about 9.2 um on the schematic, four segments of 2.3 um. Note that long segments cost recovery after a very short low phase: at 10 um a 0.3 ns low phase shortens the next delay by 2.78% at ss, 100 C and by 5.20% at ss, -40 C.
 
-Against the first sizing, with Mn2 0.65 um wide (commit 2c087e9), the narrower Mn2 is 0.5 to 1.9% slower at one length, the floor at 0.15 um moves from 0.416 to 0.418 ns, and the ff/tt ratio of the matched cells from 0.616 and 0.617 to 0.614 and 0.613.
+Against the first sizing, with Mn2 0.65 um wide (`make sizing` on commit 2c087e9), the narrower Mn2 is 0.5 to 1.9% slower at one length at tt, 25 C (0.1 to 2.2% over every condition), the floor at 0.15 um moves from 0.416 to 0.418 ns, and the ff/tt ratio of the matched cells from 0.616 and 0.617 to 0.614 and 0.613.
 
-The report also gives the highest voltage on any node of Mn2's string. The joints overshoot VPWR, in a scratch run at the rising edge of A, and the overshoot grows with the segment length.
+The report also gives the highest voltage on any node of Mn2's string. The joints overshoot VPWR, and the overshoot grows with the segment length. The report gives the peak but not its time. That the peak comes at the rising edge of A was seen in a scratch run outside the repository, which no target here reproduces.
 
 | L (um) | Segment length (um) | Highest joint voltage, tt 25 C (V) | Highest over every condition (V) |
 |---|---|---|---|
@@ -111,11 +111,11 @@ The report also gives the highest voltage on any node of Mn2's string. The joint
 | 8.5 | 2.125 | 2.74 | 2.89 (ff) |
 | 10 | 2.5 | 2.78 | 2.98 (ff) |
 
-These come from the same run. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
+These come from the same run of `make sizing` on commit f6d2e2d. The planning study traced overshoots of this size to the quasi-static channel charge of the PDK's models (2.33 V on one 2 um device), so the delays of cells with long segments carry that uncertainty. No limit is set on this figure.
 
 ### Chains
 
-The datapath reference is a chain of at12t_nand4_1 schematics switching through D, the slowest input, with A, B and C high, each stage loaded by the next and the last by one more nand4_1. The 22-stage delay is read at the 22nd stage of the 42-stage chain, which sees the same load. The chain uses the committed schematic, so its p devices are at the library's length of 0.17 um. At 0.15 um, as in the planning study, the chain was 9% faster (1.459 against 1.602 ns for 22 stages at tt, 25 C).
+The datapath reference is a chain of at12t_nand4_1 schematics switching through D, the slowest input, with A, B and C high, each stage loaded by the next and the last by one more nand4_1. The 22-stage delay is read at the 22nd stage of the 42-stage chain, which sees the same load. The chain uses the committed schematic, so its p devices are at the library's length of 0.17 um. With its p devices at 0.15 um, as in the planning study, the chain was 9% faster: `make sizing` on commit df0b6fb, before the p devices were lengthened in commit 89ad04a, gives 1.459 ns for 22 stages at tt, 25 C, against 1.602 ns now.
 
 | Condition | 22 stages (ns) | 42 stages (ns) |
 |---|---|---|
@@ -153,11 +153,11 @@ The bench interpolates the length that matches each chain at tt and 25 C, within
 | ss, -40 C | 3.471 | 1.484 | 2.593 | 1.485 |
 | ff, -40 C | 0.614 | 0.687 | 0.613 | 0.687 |
 
-The slower p devices lengthen the matched cells from 3.555 and 6.680 um to 3.945 and 7.220 um. They slow the chain less at ff than at tt, so the chain's ff/tt ratio falls from 0.735 to 0.687 and the cell's ff error shrinks from -16.4% to -10.7%, still past the limit.
+The slower p devices lengthen the matched cells from 3.555 and 6.680 um (`make sizing` on commit df0b6fb) to 3.945 and 7.220 um. They slow the chain less at ff than at tt, so the chain's ff/tt ratio falls from 0.735 to 0.687 and the cell's ff error shrinks from -16.4% to -10.7%, still past the limit.
 
 ### Width of Mn2
 
-Mn2's width moves the ff/tt ratio, as the planning study found. Each row below is `tclsh benches/dlyr_sizing.tcl --study` with Mn2 at the width given, on the sizing of commit d0f8d0d (Mn5 nfet_01v8 and six segments from 0.9 um). That sizing gave an ff/tt ratio of 0.620, against 0.614 for the present one, so the trend holds. Area is Mn2's gate area for the 42-stage match, W x L.
+Mn2's width moves the ff/tt ratio, as the planning study found. Each row below is `tclsh benches/dlyr_sizing.tcl --study` with Mn2 at the width given, on the sizing of commit d0f8d0d (Mn5 nfet_01v8 and six segments from 0.9 um). The 0.65 um row, that commit's own width, is `tclsh benches/dlyr_sizing.tcl --study --lengths "0.15 0.9 1.5 2.5 3.5 4.5 5.5 7 8.5"`. The other rows were not committed as commands, and their length lists are given only by the rule below the table. That sizing gave an ff/tt ratio of 0.620, against 0.614 for the present one, so the trend holds. Area is Mn2's gate area for the 42-stage match, W x L.
 
 | Mn2 W (um) | Segments | L for 42 stages (um) | Mn2 gate area (um2) | ff / tt, 22 and 42 stages | ss / tt, 22 and 42 stages | Error at tt, -40 C, 22 stages | After 0.3 ns low, 42-stage cell | Two rows fit |
 |---|---|---|---|---|---|---|---|---|
@@ -191,9 +191,10 @@ Widening Mn2 raises the ff/tt ratio from 0.60 at 0.42 um to 0.65 at 3 um, and no
 
 The corner ratio limit is the project's own, the tracking figure applied to the ratios. The bench fails when a figure misses without a `library:sizing:` row in `signoff/pending`, or when a met figure still has one. The three misses are listed there with their values.
 
-- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.47 times as slow as at tt against the chain's 1.48. An lvt Mn5 brought the fixed part down from 5.0 ns (in the design review's run and in scratch runs, not committed), but no sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
+- At ss, 1.6 V and -40 C the reduced-swing line runs out of headroom. S2 rises through Mp3 and the diode Mp2 to about one p threshold below VPWR, and at 1.6 V and -40 C that is barely above Mn5's threshold. The fixed part of the delay alone rises to 3.6 ns, and the 22-stage cell is 3.47 times as slow as at tt against the chain's 1.48. With Mn5 a regular nfet_01v8 the fixed part there is 4.934 ns after 20 ns low and 4.995 ns from the settled start (`tclsh benches/dlyr_sizing.tcl --study --override 'Mn5 {model nfet_01v8}'` on commit f6d2e2d), so the lvt Mn5 takes off about 1.3 ns. No sizing tried that keeps the diodes Mp2 and Mp4 removes the problem. The same condition puts the settled start 1.7% above the delay after 20 ns low.
 - At ff and -40 C the cell is 10.7% fast against the chain. Mn2 is a long, mobility-limited device, and both its current and the threshold-set tail gain more from the fast corner's lower thresholds, higher supply and cold than short logic gates do. A wider Mn2 helps only in part (see the width study above). At ss and 100 C the cell is within 8.3% of the chain.
-- Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). An lvt Mn3 narrowed the 22-stage error at -40 C by about 8 points at a cost of about 3 points at ss, and none moved the ff ratio past 0.62. These runs are not committed.
+- A regular Mn3 in place of the lvt device (`tclsh benches/dlyr_sizing.tcl --study --override 'Mn3 {model nfet_01v8}'` on commit f6d2e2d) matches the chains at 3.470 and 6.560 um. The 22-stage error at tt, -40 C rises from +8.1% to +12.5%, past its limit, and that at ss, 100 C falls from +8.3% to +6.8%. The cell's ff/tt ratio rises from 0.614 to 0.626, which brings the 22-stage ff error to -8.9%, inside its limit, but at ss, 1.6 V, -40 C the cell becomes 4.16 times as slow as at tt, and the settled start moves to +1.92%.
+- Scratch runs outside the repository tried other fixed sizes (Mn1, Mn3, Mn4, Mp2 and Mp3 widths, Mn4's length, Mn3 and Mn2 as regular or lvt devices). They are not committed, and no target here reproduces them. They put the gain of an lvt Mn3 at about 8 points at -40 C for a cost of about 3 points at ss, and found no size that moved the ff ratio past 0.62. On the present sizing the run above gives 4.4 and 1.5 points, and a regular Mn3 does move the ff ratio past 0.62, so those estimates do not carry over.
 
 ## Layout
 
@@ -220,6 +221,8 @@ The picture is written by `klayout -zz -r doc/cell_picture.py -rd gds=build/gds/
 | Cell | L (um) | Segments (um) | Width | Area |
 |---|---|---|---|---|
 | at12t_dlyr_m | 4.52 | 1.130, 1.130, 1.130, 1.130 | 28 sites, 12.88 um | 52.55 um2 |
+
+The segments are those of `at12t::dlyr::segments 4.52`. The width and area follow from the cell's SIZE of 12.880 by 4.080 um, which `make cells` on commit f6d2e2d writes in build/lef/at12t_dlyr_m.lef, the same as the committed LEF.
 
 ### Floorplan
 
@@ -271,7 +274,7 @@ signoff extracts the layout with Magic, with the resistance of li1, poly and met
 | ss, 1.6 V, 100 C | 3.327 | 3.208 | 0.162 | 0.150 | 0.049 | 0.0028 | 0.0001 | -0.14% | -0.14% |
 | ff, 1.95 V, -40 C | 1.271 | 1.166 | 0.095 | 0.086 | 0.075 | 0.0000 | 0.0001 | -0.06% | -0.06% |
 
-Wire resistance slows the rise by 3.7% at ss, 6.0% at tt and 9.0% at ff, enough to move a pick out of its 1% window, so every extracted figure of the library includes it. Every dlyr_m row is met at all three corners: the rise lies 0.05% from 2.0 ns at tt, fall over rise is at most 0.075, both levels are within 0.003 mV of their rails, and the change after a 1 ns low phase is at most -0.14%. Magic finds 18.9 fF of wiring capacitance in the cell.
+Wire resistance slows the rise by 3.7% at ss, 6.0% at tt and 9.0% at ff, enough to move a pick out of its 1% window, so every extracted figure of the library includes it. Every dlyr_m row is met at all three corners: the rise lies 0.05% from 2.0 ns at tt, fall over rise is at most 0.075, both levels are within 0.003 mV of their rails, and the change after a 1 ns low phase is at most -0.14%. Magic finds 18.9 fF of wiring capacitance in the cell (the at12t_dlyr_m.wiring_fF figure of `signoff run signoff/at12t.toml --only pex` after `make cells`, on commit f6d2e2d).
 
 The least low time of the delay cell is the narrowest low pulse on A, from 50% to 50%, after which the next rise of dlyr_m comes within 5% of its delay after 20 ns low. `make lib` measures it on the extracted cell at a load of 9.49 fF and three input slews (`build/lib/at12t_least_low.txt`, run on commit 5c64f2c). Where the cell follows every pulse that fits the input's ramp, the table gives the narrowest such pulse.
 
@@ -296,7 +299,7 @@ The delay cell keeps its own devices at the lengths of its sizing: its p devices
 
 At tt the delay cell leaks 77 times as much as the kit's chain with A low and 66 times with A high. The kit's gate cannot be simulated at ss, 1.6 V, 100 C, because ngspice stops on a BSIM4 parameter check of its pfet_01v8_hvt (Dsub and Pclm negative in the model bin phighvt_model.46). The second sizing round weighs this figure against the delay.
 
-The comparison page (*Comparison with the kit's cells*, section Delay cell at tt) sets the same pair side by side at tt on every run of `make compare`, with their area, delays and internal energy per edge as well as their leakage. `benches/dlyr_leakage.tcl` now runs the cycle of that section, in which A is held low for 20 ns before the measured rise. The leakage is unchanged, and the rise of dlyr_m reads 1.999 ns at tt and 3.322 ns at ss against the 2.002 and 3.326 ns above, which were measured from the settled start.
+The comparison page (*Comparison with the kit's cells*, section Delay cell at tt) sets the same pair side by side at tt on every run of `make compare`, with their area, delays and internal energy per edge as well as their leakage. `benches/dlyr_leakage.tcl` now runs the cycle of that section, in which A is held low for 20 ns before the measured rise. In `tclsh benches/dlyr_leakage.tcl` on commit f6d2e2d, after `make cells`, the leakage is unchanged, and the rise of dlyr_m reads 1.999 ns at tt and 3.322 ns at ss against the 2.002 and 3.326 ns above, which were measured from the settled start.
 
 ## What remains
 
