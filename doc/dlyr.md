@@ -198,7 +198,7 @@ The corner ratio limit is the project's own, the tracking figure applied to the 
 
 ## Layout
 
-`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is checked as typed, then rounded to the 0.005 um grid. A length that is empty, not a finite decimal number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn, and so is a name that is not a cell name, that of a library cell or one already drawn in the same Magic session. The default name carries the length (`at12t_dlyr_4p520`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/. `make dlyr L=3.2` draws a cell of your own length into a folder of its own, as the README describes under Delay cells of your own length.
+`at12t::dlyr L ?name?` (cells/dlyr.tcl) draws a delay cell with Mn2 at length L and keeps its schematic, which it writes from the template with the same segment lengths. L is checked as typed, then rounded to the 0.005 um grid. A length that is empty, not a finite decimal number, below 0.15 um or past 10 um, the longest that fits in two rows, is refused before anything is drawn, and so is a name that is not a cell name, that of a library cell, that of a file in the library's folders (such as at12t_site) or one already drawn in the same Magic session. The default name carries the length (`at12t_dlyr_4p520`). `make cells` draws the library's delay cells into build/, with their schematics in build/schematics/, and `make views` copies the LEF and the schematic to lef/ and schematics/. `make dlyr L=3.2` draws a cell of your own length into a folder of its own, as the README describes under Delay cells of your own length.
 
 at12t_dlyr_m is the generator's cell at L = 4.52 um, the drawn length whose extracted rising delay at tt, with wire resistance, lies nearest 2.0 ns. It was picked from the sweep below, run on commit df0b6fb with `make dlyr L=...` for each length and `signoff sim build/dlyr/NAME/NAME.toml dlyr_user --corner tt_025C_1v80` on each cell. The calibration table will replace this pick.
 
