@@ -197,7 +197,7 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 1b20eba ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the five cells, at12t_dlyr_m meets its five specification rows at every corner, and the tap meets its own row. What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit f48441d ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the five cells, at12t_dlyr_m meets its five specification rows at every corner, and the tap meets its own row. What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
@@ -214,15 +214,15 @@ The project's own open rows include the logic cells' leakage, which is still up 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 1b20eba, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 497 s. The characterisation of the three corners must stay under 8 minutes on two cores, and `make sizing` under 3 minutes. `make lib` took 209 s in that run. `make sizing` took 113 s and the Tcl tests 101 s, against 174 s and 161 s on commit 58a358f. Every ngspice run of the benches now starts with one thread (see `doc/characterisation.rst`), but how much of the drop comes from that and how much from the machine was not measured. The budget of 60 minutes is timed again as the block and the studies are added. `make compare`, `make p-length` and `make lib-midpoints` are not part of CI. `make compare` took 105 s on commit 9b104e1, against 41 s on commit 89ad04a before it compared the delay cell, whose two decks run a 73 ns transient each. `make p-length` took 142 s on commit 71c87d9, and `make lib-midpoints` 66 s on eight cores on commit 5c64f2c.
+A whole run of `.ci/run` on a clean clone of commit f48441d, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 491 s. The budget is 60 minutes for the whole run, 8 minutes for the characterisation of the three corners and 4 minutes for `make sizing`, and it is timed again as the block and the studies are added.
 
 | Stage | Time on two cores |
 |---|---|
-| Cells (`make cells`) | 3 s |
-| Extraction and characterisation (`make lib`) | 209 s |
-| Tcl tests (`make tcltest`), 406 passed and 1 listed miss | 101 s |
-| `make sizing` | 113 s |
-| `signoff run`, five planted faults included | 71 s |
-| Whole run | 497 s |
+| Cells (`make cells`) | 5 s |
+| Extraction and characterisation (`make lib`) | 217 s |
+| Tcl tests (`make tcltest`), 475 passed and 1 listed miss | 102 s |
+| `make sizing` | 101 s |
+| `signoff run`, five planted faults included | 66 s |
+| Whole run | 491 s |
 
-A run in the same way on commit 5c64f2c also took 497 s (206 s for `make lib`), and one on commit 58a358f, before the characterisation, took 398 s (161 s in the Tcl tests, 174 s in `make sizing`, 5 s for the cells and 57 s in `signoff run`), so stage times on this machine vary between runs.
+`make compare`, `make p-length` and `make lib-midpoints` are not part of CI. The comparison page and the p-length page each give the commit and run time of the run that made them (101 s for `make compare` on commit b0f3645, 141 s for `make p-length` on commit 71c87d9).
