@@ -6,7 +6,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_dlyr_m
+CELLS := at12t_inv_1 at12t_buf_2 at12t_nand4_1 at12t_tap at12t_fill_1 at12t_fill_2 at12t_dlyr_m
 CONFIG := signoff/at12t.toml
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 
@@ -14,9 +14,14 @@ MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 # is missing, rather than with the traceback of a failed drawing
 pdk_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; PDK_ROOT is '$(PDK_ROOT)' and must hold the $(PDK) PDK))
 
-.PHONY: all cells pdk-models lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+# The same for the sky130hd platform of OpenROAD-flow-scripts, which the
+# block flow reads
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+flow_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; FLOW_HOME is '$(FLOW_HOME)' and must hold OpenROAD-flow-scripts' flow folder))
 
-all: cells
+.PHONY: all cells block pdk-models lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+
+all: cells block
 
 # layouts and LEF, from the Tcl generators, one Magic run for each cell
 # because Magic 8.3 has dropped a cell's second n+ mask hint after other
@@ -31,6 +36,25 @@ cells:
 	  if [ $$status -ne 0 ]; then tail -n 30 build/cells/$$cell.log; echo "cells: $$cell failed (exit $$status)"; exit 1; fi; \
 	done; \
 	echo "stage cells: $$(( $$(date +%s) - start )) s"
+
+# the bundled stage: OpenROAD places and routes block/stage.v from the
+# committed LEF and typical Liberty (block/flow.tcl), and Magic writes its
+# GDS from the DEF and the cells as drawn (block/gds.tcl); each step
+# prints its elapsed time
+block: cells
+	$(call flow_file,$(PLATFORM)/lef/sky130_fd_sc_hd.tlef,block)
+	$(call flow_file,$(PLATFORM)/pdn.tcl,block)
+	@mkdir -p build/block
+	@start=$$(date +%s); \
+	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1; \
+	status=$$?; grep '^block' build/block/flow.log; \
+	if [ $$status -ne 0 ]; then grep -E '^\[ERROR|^Error' build/block/flow.log || tail -n 30 build/block/flow.log; \
+	  echo "block: the flow failed (exit $$status); see build/block/flow.log"; exit 1; fi; \
+	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1; \
+	status=$$?; grep '^block' build/block/gds.log; \
+	if [ $$status -ne 0 ]; then tail -n 30 build/block/gds.log; \
+	  echo "block: no GDS written (exit $$status); see build/block/gds.log"; exit 1; fi; \
+	echo "stage block: $$(( $$(date +%s) - start )) s"
 
 # a delay cell of the user's own length, in build/dlyr/NAME/ and never in
 # build/gds or build/lef, which the check rebuilt reads. L and NAME pass
@@ -73,7 +97,7 @@ views: lib
 	cp build/lib/*.lib lib/
 	cp build/verilog/at12t.v verilog/
 
-test: tcltest sizing signoff
+test: tcltest sizing block signoff
 
 # the Tcl tests run the check rebuilt, which needs the built Liberty
 tcltest: lib
@@ -97,7 +121,7 @@ sizing:
 	exit $$status
 
 # signoff's exit code and last line both count; a run without a verdict fails
-signoff: cells
+signoff: cells block
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \

@@ -513,8 +513,8 @@ proc char::simulate {runs jobs plan} {
     error $outputs
 }
 
-# Deck of a cell with no logic: its leakage alone
-proc char::tap_deck {name corner netlist models options} {
+# Deck of a cell with no logic (a tap or a fill): its leakage alone
+proc char::physical_deck {name corner netlist models options} {
     set vdd [dict get $corner vdd]
     set ports [spice::subckt_ports char $netlist $name]
     set lines [header $name $corner $netlist $models $options]

@@ -74,12 +74,12 @@ proc char::cell_lines {name cell area tables} {
         "        area : [format %.4f $area];" \
         "        cell_footprint : \"[dict get $cell footprint]\";" \
         "        cell_leakage_power : [value [expr {[mean [dict values $leakages]] * 1e12}]];"
-    if {[dict exists $cell tap]} {
+    if {[dict exists $cell physical]} {
         lappend lines "        dont_touch : true;" "        dont_use : true;"
     } elseif {[dict exists $cell dont_use]} {
         lappend lines "        dont_use : true;"
     }
-    if {![dict exists $cell tap]} {
+    if {![dict exists $cell physical]} {
         dict for {when power} $leakages {
             lappend lines "        leakage_power () \{" \
                 "            when : \"$when\";" \
@@ -88,7 +88,7 @@ proc char::cell_lines {name cell area tables} {
         }
     }
     lappend lines {*}[pg_lines 8]
-    if {[dict exists $cell tap]} {
+    if {[dict exists $cell physical]} {
         lappend lines "    \}"
         return $lines
     }

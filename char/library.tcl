@@ -8,9 +8,10 @@ namespace eval char {
         ff_n40C_1v95 {process ff vdd 1.95 temp -40}
     }
 
-    # Function and arcs of each cell, in the library's order. A delay cell
-    # starts each trial with A high, so that every rise comes after the
-    # given time of A low, as in the delay cell's own bench.
+    # Function and arcs of each cell, in the library's order. A physical
+    # cell (tap or fill) has no logic, and only its leakage is measured. A
+    # delay cell starts each trial with A high, so that every rise comes
+    # after the given time of A low, as in the delay cell's own bench.
     variable cells {
         at12t_inv_1 {
             inputs A output Y function "!A" footprint at12t_inv
@@ -22,7 +23,13 @@ namespace eval char {
             inputs {A B C D} output Y function "!(A&B&C&D)" footprint at12t_nand4
         }
         at12t_tap {
-            tap 1 footprint at12t_tap
+            physical 1 footprint at12t_tap
+        }
+        at12t_fill_1 {
+            physical 1 footprint at12t_fill
+        }
+        at12t_fill_2 {
+            physical 1 footprint at12t_fill
         }
         at12t_dlyr_m {
             inputs A output Y function "A" footprint at12t_dlyr

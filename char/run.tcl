@@ -26,8 +26,8 @@ proc char::write_decks {names corner_names netlists work models options} {
         set netlist [file normalize [file join $netlists $name.spice]]
         foreach corner_name $corner_names {
             set corner [dict merge [dict get $corners $corner_name] [dict create name $corner_name]]
-            if {[dict exists $cell tap]} {
-                set made [tap_deck $name $corner $netlist $models $options]
+            if {[dict exists $cell physical]} {
+                set made [physical_deck $name $corner $netlist $models $options]
             } else {
                 set made [deck $name $cell $corner $netlist $models $options]
             }

@@ -6,7 +6,7 @@ set magicrc $env(PDK_ROOT)/$env(PDK)/libs.tech/magic/$env(PDK).magicrc
 set gdsdir build/tests/implants
 
 # Build each cell in its own Magic run, as make does
-foreach name {at12t_inv_1 at12t_tap} {
+foreach name {at12t_inv_1 at12t_tap at12t_fill_1 at12t_fill_2} {
     file delete [file join $gdsdir $name.gds]
     exec magic -dnull -noconsole -rcfile $magicrc cells/build.tcl \
         --gds $gdsdir --lef build/tests/implants_lef $name 2>@1
@@ -40,6 +40,33 @@ tcltest::test gds-tap-nsdm {the tap has an n+ strip across VGND and an n+ island
 tcltest::test gds-tap-psdm {the tap has a p+ strip across VPWR and a p+ island at its p-well tie} -body {
     covered at12t_tap $psdm {0.001 4.269 0.459 3.891 0.001 0.191 0.459 1.829 0.23 3.889 0.23 0.189 0.23 1.831}
 } -result {1 1 1 1 0 0 0}
+
+# Fill: the template's wells and implants over the whole width, rails, and
+# nothing else
+
+set nwell 64/20
+
+tcltest::test gds-fill-nwell {fill_1's n-well runs full width from the well edge to 0.19 um past VPWR and both sides} -body {
+    covered at12t_fill_1 $nwell {-0.189 2.211 0.649 4.269 0.23 2.209 0.23 4.271 -0.191 3.0 0.651 3.0}
+} -result {1 1 0 0 0 0}
+
+tcltest::test gds-fill-2-implants {fill_2 has n+ from 0.19 um below VGND to the implant edge and p+ above it, over both sites} -body {
+    list [covered at12t_fill_2 $nsdm {0.001 -0.189 0.919 2.209 0.46 2.211}] \
+        [covered at12t_fill_2 $psdm {0.001 4.269 0.919 2.211 0.46 2.209}]
+} -result {{1 1 0} {1 1 0}}
+
+tcltest::test gds-fill-no-device {the fill cells hold no diffusion, tap, poly, contact or implant island} -body {
+    set found {}
+    foreach name {at12t_fill_1 at12t_fill_2} {
+        set shapes [gds::boxes [file join $gdsdir $name.gds]]
+        foreach layer {65/20 65/44 66/20 66/44 93/44 94/20} {
+            if {[dict exists $shapes $layer]} {
+                lappend found $name $layer [llength [dict get $shapes $layer]]
+            }
+        }
+    }
+    set found
+} -result {at12t_fill_1 93/44 1 at12t_fill_1 94/20 1 at12t_fill_2 93/44 1 at12t_fill_2 94/20 1}
 
 tcltest::test gds-missing {a missing GDS file fails} -body {
     gds::boxes build/tests/implants/nokit_cell.gds

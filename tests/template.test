@@ -304,3 +304,11 @@ tcltest::test schematic-row-kind {a schematic row of a device kind the template 
 tcltest::test schematic-row-off-grid {a schematic length off the grid is refused} -setup {scratch 3} -body {
     at12t::schematic tests/template.test {{MP1 Y A VPWR VPB pfet 1.00 0.1725}}
 } -returnCodes error -result {at12t: pfet length 0.1725 um is off the 0.005 um grid}
+
+tcltest::test fill-sites {a fill cell of three sites is refused before anything is drawn} -body {
+    at12t::draw_fill 3
+} -returnCodes error -result "at12t: a fill cell is one or two sites wide, got '3'"
+
+tcltest::test fill-garbled {a garbled fill width is refused} -body {
+    at12t::draw_fill two
+} -returnCodes error -result "at12t: a fill cell is one or two sites wide, got 'two'"

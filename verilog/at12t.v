@@ -86,6 +86,30 @@ endmodule
 `endcelldefine
 
 `celldefine
+module at12t_fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module at12t_fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module at12t_dlyr_m (
     Y, A
 `ifdef USE_POWER_PINS

@@ -1,0 +1,5 @@
+* at12t_fill_2 schematic, written by cells/fill.tcl
+* generated file: change the generator and draw the cell again (make views)
+
+.subckt at12t_fill_2 VPWR VGND VPB VNB
+.ends
