@@ -35,6 +35,12 @@ read_verilog block/stage.v
 link_design $design
 read_sdc block/stage.sdc
 source $platform/setRC.tcl
+
+# Report the data and request paths at tt before placement, with the
+# ports' loads alone: the margin that the stage is sized for
+report_checks -from [get_ports {d[*]}] -to [get_ports {q[*]}] -group_path_count 3 \
+    -endpoint_path_count 1 -format end -digits 3
+report_checks -from [get_ports req_in] -to [get_ports req_out] -format end -digits 3
 step "read"
 
 # Floorplan: nine rows of 64 sites (29.44 um by 36.72 um), 4.6 um from
