@@ -16,6 +16,8 @@ pdk_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; PDK_ROOT is '$(
 
 # The same for the sky130hd platform of OpenROAD-flow-scripts, which the
 # block flow reads
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 flow_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; FLOW_HOME is '$(FLOW_HOME)' and must hold OpenROAD-flow-scripts' flow folder))
 

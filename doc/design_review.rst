@@ -85,8 +85,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
        on a line of their own. signoff's routed check fails when the block
        lacks a row cell, so the project keeps no master check of its own
        (see row 15).
-     - Not built yet: the routed check comes with *Routed block*, the
-       dont_touch fault with *Stage bench*.
+     - The routed check in CI, on the block of *Routed block*: block/flow.tcl
+       sets every instance dont_touch before ``remove_buffers``, which
+       removed none (RSZ-0026, ``make block`` on commit 2730f0f), and the
+       block keeps every row cell. The dont_touch fault comes with *Stage
+       bench*; until then signoff/pending holds ``library:review:2``.
    * - 3
      - With Mn6's gate floating, S3 is never pulled down and Y stays low, so
        the low-level row passes and the rise measure finds no edge, which
@@ -240,8 +243,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
        project's own master check is dropped, because signoff's routed check
        already fails on a missing row cell, so a lost delay cell shows both
        there and as a changed stage margin.
-     - Not built yet: the block flow and the dont_touch fault come with
-       *Routed block* and *Stage bench*.
+     - block/flow.tcl (*Routed block*) writes its DEF and ODB whatever
+       masters remain and checks none, and stops only on a tool error
+       (test block-flow-unknown-master). That a lost delay cell shows as a
+       changed margin comes with the dont_touch fault of *Stage bench*;
+       until then signoff/pending holds ``library:review:15``.
    * - 16
      - With every other instance dont_touch, the resizer kept a delay cell
        between buf_2 and buf_8 even with its path failing a 0.3 ns clock, so
@@ -253,7 +259,13 @@ and tiehilo, and the routed stage grown to use every core cell) and
        leaves the delays out, the SDC constrains that path below the delay,
        extraction uses ``ext2spice short resistor``, and the stage bench
        connects ports by name and fails on a missing one.
-     - Not built yet: *Routed block* and *Stage bench*.
+     - *Routed block*: block/stage.v runs req_in, at12t_dlyr_m, req_out
+       with no other cell, the blanket dont_touch in block/flow.tcl leaves
+       the delay out, and block/stage.sdc gives the request path 1.6 ns
+       against its 2.0 ns, so ``repair_timing`` reports it (RSZ-0062).
+       The extraction with ``ext2spice short resistor`` and the port check
+       come with *Stage bench*; until then signoff/pending holds
+       ``library:review:16``.
    * - 17
      - Each path may lie 15% off in the hand check, so a wrong sign, a 10%
        point taken from the wrong rail or a doubled margin all pass it.
@@ -281,7 +293,9 @@ and tiehilo, and the routed stage grown to use every core cell) and
        core, 28.56 um high, before any DEF was written.
      - low
      - The core has at least nine rows and is about 29 um wide or more.
-     - Not built yet: the block flow in CI comes with *Routed block*.
+     - ``make block`` in CI: the core has nine rows of 64 sites (29.44 by
+       36.72 um), and the platform's power grid script runs on it (commit
+       2730f0f).
    * - 21
      - A change of segment count steps the delay by more than a pick may
        miss: one to two segments at L = 2 um moved the delay by +5.7%, and a
@@ -352,8 +366,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
        implant errors (22 each of nsdm.1, nsdm.2, psdm.1 and psdm.2) with
        the cells of commit 7391e90, none with those of *Template repair*.
        That array is not committed and CI does not run it.
-     - In CI from *Routed block* on, whose DRC places cells diagonally.
-       Until then signoff/pending holds ``library:review:25``.
+     - signoff's routed check in CI, from *Routed block* on. The block's
+       272 instances cover every site of its 1081.04 um^2 core (``make
+       block`` on commit 2730f0f), so cells meet across every rail, side by
+       side and diagonally, and the kit's KLayout deck and Magic's rules
+       found no violation in it.
    * - 26
      - With six Mn2 segments from 0.9 um and fewer below, every change of
        count below 0.9 um stepped the delay by 4.1 to 4.6% at tt, and with 2 fF

@@ -388,3 +388,18 @@ tcltest::test char-template-committed {every committed Liberty file names its te
     }
     set wrong
 } -result {}
+
+# A cell of no logic leaks only through rshunt on VPWR, VDD^2 / 1e15 ohm
+tcltest::test char-fill-leakage {fill_1 and fill_2 leak VDD^2 over the 1e15 ohm shunt at every corner of the committed Liberty} -body {
+    set result {}
+    foreach {corner vdd} {tt_025C_1v80 1.8 ss_100C_1v60 1.6 ff_n40C_1v95 1.95} {
+        set library [verilog::read_liberty [file join lib at12t_$corner.lib]]
+        foreach cell [verilog::groups $library cell] {
+            if {[string match {*at12t_fill_*} [lindex $cell 1]]} {
+                set leakage [verilog::attribute $cell cell_leakage_power]
+                lappend result [expr {abs($leakage / ($vdd * $vdd / 1e15 * 1e12) - 1) < 0.01}]
+            }
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}

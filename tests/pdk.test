@@ -75,3 +75,13 @@ tcltest::test pdk-magic-only-cells {the same PDK_ROOT passes the check of make c
     lassign [pdk_test::make $partial -n cells] code lines
     list $code [llength [lsearch -all -glob $lines "*is missing*"]]
 } -result {0 0}
+
+tcltest::test flow-missing-block {make block names the platform's technology LEF when FLOW_HOME holds no flow, before OpenROAD starts} -body {
+    pdk_test::say "running make -n block with FLOW_HOME=nokit_flow"
+    set code [catch {exec make --no-print-directory -n block FLOW_HOME=nokit_flow 2>@1} output]
+    set lines [lsearch -all -inline -glob [split $output \n] "*is missing*"]
+    set message "block: nokit_flow/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef is missing;\
+        FLOW_HOME is 'nokit_flow' and must hold OpenROAD-flow-scripts' flow folder."
+    list [expr {$code != 0}] [llength $lines] [expr {[string first $message [lindex $lines 0]] >= 0}] \
+        [llength [lsearch -all -glob [split $output \n] "openroad *"]]
+} -result {1 1 1 0}

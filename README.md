@@ -2,7 +2,7 @@
 
 at12t is a standard-cell library for the SkyWater SKY130 process (sky130A) on a 12-track row, 4.08 um high. It is being built around a tunable asymmetric delay cell for bundled-data pipelines, whose rising edge is delayed by a calibrated time and whose falling edge resets in about one gate delay. Every cell is drawn by Tcl procedures in Magic from the PDK's own device generators, and is signed off by `signoff`.
 
-The library now holds the row template, four central row cells, the delay generator and the delay cell at12t_dlyr_m. The other delay cells, the remaining core cells, the characterisation and the routed block follow, and each one that is missing has a row in `signoff/pending`.
+The library now holds the row template, the central row cells at12t_inv_1, at12t_buf_2, at12t_nand4_1 and at12t_tap, the fill cells at12t_fill_1 and at12t_fill_2, the delay generator and the delay cell at12t_dlyr_m, with their Liberty and Verilog, and a placed and routed bundled stage that uses every one of them (see Bundled stage). The other delay cells, the remaining core cells, the stage's margin bench and the studies follow, and each one that is missing has a row in `signoff/pending`.
 
 ## Cells
 
@@ -12,6 +12,8 @@ The library now holds the row template, four central row cells, the delay genera
 | at12t_buf_2 | X = A | 4 | 1.84 x 4.08 | input n 0.65, p 1.00; output 2 x n 0.65, 2 x p 1.00 |
 | at12t_nand4_1 | Y = !(A & B & C & D) | 5 | 2.30 x 4.08 | 4 x n 0.65 in series, 4 x p 1.00 |
 | at12t_tap | ties VPWR to the n-well and VGND to the p-well | 1 | 0.46 x 4.08 | none |
+| at12t_fill_1 | row fill: rails, n-well and implants | 1 | 0.46 x 4.08 | none |
+| at12t_fill_2 | row fill: rails, n-well and implants | 2 | 0.92 x 4.08 | none |
 | at12t_dlyr_m | Y = A, rising edge delayed 2.00 ns at tt, with a 0.1 ns input ramp and 10 fF | 28 | 12.88 x 4.08 | 22 devices, Mn2 W = 0.61 um, L = 4.52 um in 4 segments (see `doc/dlyr.md`) |
 
 Each logic cell is as wide as the PDK's sky130_fd_sc_hd cell of the same function, so its area is 1.5 times the PDK cell's, the ratio of the row heights. The p devices are pfet_01v8 at 0.17 um, where the PDK's cells use pfet_01v8_hvt at 0.15 um. The longer channel cuts the leakage of a p device that is off by about 23 times at tt, and the cells still rise faster than the PDK's. `doc/kit_comparison.rst` compares delay, input capacitance, energy and leakage with the PDK's cells, and at12t_dlyr_m with three sky130_fd_sc_hd__dlygate4sd3_1 in series at tt.
@@ -22,9 +24,9 @@ The length was picked from a sweep of extracted inv_1 and nand4_1 from 0.15 to 0
 
 buf_2's input stage is as wide as one finger of its output stage (n 0.65 um, p 1.00 um), so its A pin loads its driver with 2.96 fF at tt, 1.54 times the PDK's buf_2 (`make compare`). A narrower stage needs a step in each diffusion strip, 0.075 um from its own gate and 0.25 um from the wider output gate, and at a p length of 0.17 um that step does not fit in four sites. The full-width stage keeps the cell at the PDK's width. Every gate sits on one contacted pitch of 0.44 um, and the input stage shares its supply contact with the first output finger.
 
-In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells.
+In at12t_nand4_1, input A drives the n device next to Y and input D the one next to VGND, so D is the slowest input on a falling output. Logic cells have no well taps. Place at12t_tap so that every cell lies within 15 um of one along both wells, and fill every gap in a row with at12t_fill_2 and at12t_fill_1 (OpenROAD's `filler_placement {at12t_fill_2 at12t_fill_1}`): a gap of one to three sites leaves the n-wells of its neighbours closer than the 1.27 um that the PDK's rules allow, and a wider one leaves an n-well island with no tap. The fill cells carry the rails, a full-width n-well and the template's implants, and no device.
 
-Each cell has the ports of its schematic in `schematics/`, in this order: inputs, output, VPWR, VGND, VPB, VNB. Magic merges the tap's body labels into its supplies, so the tap's LEF has VPWR and VGND only.
+Each cell has the ports of its schematic in `schematics/`, in this order: inputs, output, VPWR, VGND, VPB, VNB. Magic merges the tap's body labels into its supplies, so the tap's LEF has VPWR and VGND only. The fill cells tie nothing, so their LEF has all four.
 
 ## Using the library
 
@@ -79,6 +81,10 @@ With `set_dont_touch`, `repair_timing` leaves the cell in place, and the path ke
 You cannot synthesise onto the library yet, and have to write your netlists from its cells by hand. ABC's mappers need a 2-input gate, and at12t_inv_1, at12t_buf_2 and at12t_nand4_1 cover no 2-input cut. On a two-input AND (`tests/cases/usage/and2.v`), Yosys's `abc -liberty lib/at12t_tt_025C_1v80.lib` aborts on an assertion in ABC's mapper (`pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY`), and ABC's older `map` stops with "Please make sure that the supergate library has equivalents of AND2 or NAND2" (tests usage-yosys-at12t and usage-yosys-at12t-map).
 
 The cause is the cell set, not the file. The PDK's typical sky130_fd_sc_hd Liberty, with every cell but inv_1, buf_2 and nand4_1 passed to `abc` as `-dont_use`, aborts in the same way (usage-yosys-pdk-three). Once nand2_1 is allowed as well, the AND maps onto one nand2_1 and one inv_1, and with nor2_1 instead, onto one nor2_1 and two inv_1 (usage-yosys-pdk-nand2 and usage-yosys-pdk-nor2). Either 2-input gate lifts the abort. The library's own at12t_nand2_1 and at12t_nor2_1 come in a later release.
+
+## Bundled stage
+
+`make block` places and routes at12t_stage, a bundled-data stage on the at12t row, with OpenROAD and the sky130hd platform, and Magic writes its GDS. Its data path is the carry chain of a 22-bit incrementer in at12t_nand4_1, at12t_inv_1 and at12t_buf_2, and its request runs from req_in through at12t_dlyr_m alone to req_out. Taps and fill are placed by the flow, so the block uses every row cell of the library, and `signoff`'s routed check runs the PDK's DRC and LVS on it in CI. In OpenSTA at tt its slowest data path takes 1.568 ns after routing and the request 2.006 ns, so the stage is sized for a margin of about 0.44 ns. `doc/block.md` gives its ports, the flow's steps, a picture of the floorplan and the results; the margin in ngspice on the extracted block comes with the stage bench.
 
 ## Delay cell
 
@@ -158,14 +164,16 @@ You need the tools below on your PATH and the sky130A PDK under `PDK_ROOT` (defa
 
 | Command | What it does |
 |---|---|
-| `make` or `make cells` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
+| `make` | builds every cell and the bundled stage (`make cells` and `make block`) |
+| `make cells` | builds every cell from its Tcl generator into `build/gds/` and `build/lef/`, in one Magic run for each cell |
+| `make block` | builds every cell, places and routes the bundled stage with OpenROAD and writes its GDS with Magic into `build/block/` (see `doc/block.md`) |
 | `make dlyr L=3.2` | builds a delay cell with Mn2 3.2 um long, and a sign-off configuration for it, into `build/dlyr/NAME/` (see Delay cells of your own length) |
 | `make lib` | builds, extracts every cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/` and writes the Verilog models into `build/verilog/at12t.v` (see `doc/characterisation.rst`) |
 | `make lib-midpoints` | characterises, then simulates every cell again between the points of the committed Liberty tables and writes `build/lib_midpoints/report.txt` |
 | `make views` | builds and characterises, then copies the LEF files into `lef/`, the generated schematics into `schematics/`, the Liberty files into `lib/` and the Verilog models into `verilog/`, which are committed |
-| `make test` | runs `make tcltest`, `make sizing` and `make signoff` in turn |
+| `make test` | runs `make tcltest`, `make sizing`, `make block` and `make signoff` in turn |
 | `make tcltest` | runs `make lib`, then the Tcl tests in `tests/` under Magic, and writes their report to `build/tcltest.out` |
-| `make signoff` | builds every cell, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
+| `make signoff` | builds every cell and the bundled stage, runs `signoff run signoff/at12t.toml`, and prints `signoff/pending` |
 | `make sizing` | simulates the delay cell's schematic at tt, ss and ff and over temperature, with the nand4_1 chains, prints every figure and fails on a miss that `signoff/pending` does not list |
 | `make compare` | simulates the library's cells and the PDK's on the same bench and writes `doc/kit_comparison.rst` |
 | `make p-length` | draws inv_1 and nand4_1 with their p devices from 0.15 to 0.20 um in `build/p_length/`, extracts and simulates them beside the PDK's cells and writes `doc/p_length.rst` |
@@ -190,7 +198,8 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 | Magic 8.3 with the sky130A set-up | drawing every cell, GDS and LEF |
 | netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck; ngspice also runs the characteriser and the benches |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the delay cell's Verilog model |
-| OpenSTA (`sta`), OpenROAD and Yosys, with the sky130hd platform of the OpenROAD flow under `FLOW_HOME` | the tests of the examples under Using the library |
+| OpenROAD, with the sky130hd platform of the OpenROAD flow under `FLOW_HOME` | placing and routing the bundled stage (`make block`) and the tests of the examples under Using the library |
+| OpenSTA (`sta`) and Yosys | the tests of the examples under Using the library |
 | GNU make, bash, tclsh 8.6 | the build, the benches and CI |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the library is not signed off yet.
