@@ -266,12 +266,20 @@ tcltest::test usage-openroad-liberty-dont-touch {dont_touch in the Liberty does 
     if {$start < 0 || $flag < 0} {
         error "usage test: no dont_use on at12t_dlyr_m in the typical Liberty"
     }
+    # insert the attribute after the delay cell's dont_use line
     set flag [expr {$flag + [string length "dont_use : true;"]}]
-    set copy [usage_test::write touch.lib [string replace $liberty $flag $flag-1 "\n        dont_touch : true;"]]
+    set touched "[string range $liberty 0 $flag-1]\n        dont_touch : true;[string range $liberty $flag end]"
+    set copy [usage_test::write touch.lib $touched]
     set script [usage_test::read_text [usage_test::without [file join $usage_test::cases request_openroad.tcl] \
         liberty_touch.tcl {^set_dont_touch }]]
     set result [usage_test::openroad [usage_test::write liberty_touch.tcl [string map [list lib/at12t_tt_025C_1v80.lib $copy] $script]]]
-    list [regexp -all {dont_touch : true;} [usage_test::read_text $copy]] [dict get $result remove_buffers] \
+
+    # count the attribute in the delay cell's own group of the copy
+    set text [usage_test::read_text $copy]
+    set start [string first {cell ("at12t_dlyr_m")} $text]
+    set end [string first {cell (} $text $start+1]
+    set group [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+    list [regexp -all {dont_touch : true;} $group] [dict get $result remove_buffers] \
         [dict get $result repair_timing] [dict get $result slack]
 } -result {1 {u_inv u_out} {u_inv u_out} 0.928}
 

@@ -74,7 +74,7 @@ at12t_dlyr_m is marked `dont_use`, which keeps the resizer from inserting it but
 | without `set_dont_touch` and without `remove_buffers` | kept | removed | 0.915 | usage-openroad-repair-timing |
 | `dont_touch : true` on the cell in a copy of the Liberty, no `set_dont_touch` | removed | removed | 0.928 | usage-openroad-liberty-dont-touch |
 
-With `set_dont_touch`, `repair_timing` leaves the cell in place, and the path keeps its violation. A `dont_touch` attribute in the Liberty does not keep the cell, so the command on the instances is needed.
+With `set_dont_touch`, `repair_timing` leaves the cell in place, and the path keeps its violation. A `dont_touch` attribute in the Liberty does not keep the cell, so the command on the instances is needed. Until the bundled-stage issue, the test of the last row wrote its copy of the Liberty without the attribute, because its insertion left the text unchanged; it now counts the attribute in the delay cell's own group of the copy, and the row's figures are those of that corrected test.
 
 ### Synthesis
 
