@@ -206,11 +206,10 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit f48441d ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the five cells, at12t_dlyr_m meets its five specification rows at every corner, and the tap meets its own row. What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 142ab5a ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the seven cells, the routed check passes on the bundled stage (every row cell used, DRC and LVS clean), at12t_dlyr_m meets its five specification rows at every corner, and the tap and the fill cells meet their own rows. What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
-| routed | no placed and routed block yet |
 | spec | no at12t_dlyr_s or at12t_dlyr_l, no track bench and no stage bench yet |
 
 The project's own open rows include the logic cells' leakage, which is still up to 8 times the PDK cells' at tt and 236 times at ss (see Cells), four points between the Liberty grid's points where inv_1's fall misses a fresh simulation (see `doc/characterisation.rst`), and the delay cell's low pulse width, which the arcs check cannot judge on a combinational cell, so the Liberty carries none.
@@ -223,15 +222,16 @@ The project's own open rows include the logic cells' leakage, which is still up 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit f48441d, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 491 s. The budget is 60 minutes for the whole run, 8 minutes for the characterisation of the three corners and 4 minutes for `make sizing`, and it is timed again as the block and the studies are added.
+A whole run of `.ci/run` on a clean clone of commit 142ab5a, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 581 s. The budget is 60 minutes for the whole run, 8 minutes for the characterisation of the three corners, 4 minutes for `make sizing` and 5 minutes for the block flow and its GDS, and it is timed again as the stage bench and the studies are added.
 
 | Stage | Time on two cores |
 |---|---|
-| Cells (`make cells`) | 5 s |
-| Extraction and characterisation (`make lib`) | 217 s |
-| Tcl tests (`make tcltest`), 475 passed and 1 listed miss | 102 s |
-| `make sizing` | 101 s |
-| `signoff run`, five planted faults included | 66 s |
-| Whole run | 491 s |
+| Cells (`make cells`) | 6 s |
+| Extraction and characterisation (`make lib`) | 230 s |
+| Tcl tests (`make tcltest`), 487 passed and 1 listed miss | 121 s |
+| `make sizing` | 128 s |
+| Block flow and GDS (`make block`) | 4 s |
+| `signoff run`, five planted faults included | 91 s |
+| Whole run | 581 s |
 
 `make compare`, `make p-length` and `make lib-midpoints` are not part of CI. The comparison page and the p-length page each give the commit and run time of the run that made them (101 s for `make compare` on commit b0f3645, 141 s for `make p-length` on commit 71c87d9).
