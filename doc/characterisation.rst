@@ -58,7 +58,7 @@ The grid starts from 7 near-geometric points on each index. The slews past 0.28 
 
 The tables of every cell share one delay template and one energy template, each named for its grid of slews by loads (``at12t_delay_10x8`` and ``at12t_energy_10x8``).
 
-The delay cell starts every trial with A high, so that each rise it measures follows 20 ns of A low, as on the delay cell's bench. It is marked ``dont_use`` and has a footprint of its own (``at12t_dlyr``), so synthesis and the resizer never insert it as a buffer. Neither keeps OpenROAD's resizer from removing it, so you set ``set_dont_touch`` on each delay instance (README, Using the library). Each logic cell's footprint is its own too. The tap and the two fill cells have area, footprint and leakage, and are marked ``dont_touch`` and ``dont_use``. A cell of no logic leaks only through the 1e15 ohm that ngspice puts on each node that no device reaches (``rshunt``), about 0.003 pW.
+The delay cell starts every trial with A high, so that each rise it measures follows 20 ns of A low, as on the delay cell's bench. It is marked ``dont_use`` and has a footprint of its own (``at12t_dlyr``), so synthesis and the resizer never insert it as a buffer. Neither keeps OpenROAD's resizer from removing it, so you set ``set_dont_touch`` on each delay instance (README, Using the library). Each logic cell's footprint is its own too. The tap and the two fill cells have area, footprint and leakage, and are marked ``dont_touch`` and ``dont_use``. A cell of no logic leaks only through the 1e15 ohm that the solver option ``rshunt`` puts from every node to ground, so its figure is VDD squared over 1e15 ohm, 0.00324 pW at tt (test char-fill-leakage compares the committed files with that at each corner).
 
 The Liberty files serve timing and the resizer, not synthesis yet. Yosys's ``abc -liberty`` aborts on them, because inv, buf and nand4 cover no 2-input cut, and it maps once a 2-input gate such as nand2_1 exists.
 
