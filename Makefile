@@ -21,7 +21,7 @@ export FLOW_HOME
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 flow_file = $(if $(wildcard $(1)),,$(error $(2): $(1) is missing; FLOW_HOME is '$(FLOW_HOME)' and must hold OpenROAD-flow-scripts' flow folder))
 
-.PHONY: all cells block pdk-models lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
+.PHONY: all cells block stage pdk-models lib lib-midpoints dlyr views test tcltest sizing signoff nand4-word compare p-length clean
 
 all: cells block
 
@@ -101,8 +101,9 @@ views: lib
 
 test: tcltest sizing block signoff
 
-# the Tcl tests run the check rebuilt, which needs the built Liberty
-tcltest: lib
+# the Tcl tests run the check rebuilt, which needs the built Liberty, and
+# the stage bench's extraction, which needs the routed block
+tcltest: lib block
 	@mkdir -p build
 	@rm -f build/tcltest.out
 	@start=$$(date +%s); \
@@ -115,6 +116,12 @@ tcltest: lib
 
 # delay cell sizing at schematic level: sweeps, nand4_1 chains and the
 # matched cells at every corner; a missed figure must be in signoff/pending
+# the stage bench on the routed block at one corner, as signoff runs it
+# (make stage CORNER=ss_100C_1v60 for another); it prints every figure
+CORNER ?= tt_025C_1v80
+stage: block
+	signoff sim $(CONFIG) stage --corner $(CORNER)
+
 sizing:
 	@start=$$(date +%s); \
 	tclsh benches/dlyr_sizing.tcl; \

@@ -68,3 +68,33 @@ tcltest::test block-flow-unknown-master {the flow stops on a netlist cell that t
     lassign [block_test::run $folder {\[ERROR ORD} openroad -exit -no_init block/flow.tcl] code lines
     list $code [llength $lines] [file exists [file join $folder build block at12t_stage.def]]
 } -result {1 1 0}
+
+tcltest::test block-fault-no-dont-touch {the dont_touch fault's flow loses the delay master and keeps both request ports, and the stage bench still reads them} -body {
+    set folder [block_test::folder no_dont_touch {block/flow.tcl block/stage.v block/stage.sdc block/gds.tcl}]
+    foreach file [glob -directory $block_test::root lef/*.lef lib/*.lib build/gds/*.gds] {
+        set name [string range $file [string length $block_test::root/] end]
+        file mkdir [file join $folder [file dirname $name]]
+        file copy $file [file join $folder $name]
+    }
+    lassign [block_test::run $folder patching patch -p1 -i $block_test::root/tests/faults/no_dont_touch.patch] code
+    if {$code != 0} {
+        error "the patch does not apply"
+    }
+    lassign [block_test::run $folder block: openroad -exit -no_init block/flow.tcl] code
+    set in [open [file join $folder build block at12t_stage.v]]
+    set netlist [read $in]
+    close $in
+    set in [open [file join $folder build block at12t_stage.def]]
+    set def [read $in]
+    close $in
+    set pins {}
+    foreach {line pin net} [regexp -all -inline -line {^\s*- (req_\S+) \+ NET (\S+)} $def] {
+        lappend pins $pin $net
+    }
+    lassign [block_test::run $folder block: magic -dnull -noconsole -rcfile $block_test::magicrc block/gds.tcl] gds
+    source [file join $block_test::root benches stage.tcl]
+    set extracted [stage::extract [file join $folder build block at12t_stage.gds] [file join $folder extract]]
+    set nodes [stage::nodes $extracted]
+    list $code [regexp -all {at12t_dlyr_m} $netlist] $pins $gds \
+        [dict get $nodes req_in] [dict get $nodes req_out]
+} -result {0 0 {req_in req_in req_out req_in} 0 req_in req_out}
