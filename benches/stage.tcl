@@ -582,7 +582,8 @@ proc stage::ps {seconds} {
     if {$seconds eq ""} {
         return "-"
     }
-    return [format %.1f [expr {$seconds * 1e12}]]
+    set text [format %.1f [expr {$seconds * 1e12}]]
+    return [expr {$text eq "-0.0" ? "0.0" : $text}]
 }
 
 # Return the launch table as text

@@ -88,8 +88,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The routed check in CI, on the block of *Routed block*: block/flow.tcl
        sets every instance dont_touch before ``remove_buffers``, which
        removed none (RSZ-0026, ``make block`` on commit 2730f0f), and the
-       block keeps every row cell. The dont_touch fault comes with *Stage
-       bench*; until then signoff/pending holds ``library:review:2``.
+       block keeps every row cell. The faults no_dont_touch and
+       no_dont_touch_routed (*Stage bench*) delete the delay instance's
+       own dont_touch line: the resizer removes the delay, and both
+       stage_margin and the routed check fail (``signoff run`` on commit
+       6964e75).
    * - 3
      - With Mn6's gate floating, S3 is never pulled down and Y stays low, so
        the low-level row passes and the rise measure finds no edge, which
@@ -119,7 +122,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The stage bench launches, for every data output and both edges, a
        change through every sensitisable input of its cone (row 18) and
        whole-word changes (row 14), and reports the least margin.
-     - Not built yet: the stage bench comes with *Stage bench*.
+     - The stage bench (benches/stage.tcl, *Stage bench*) launches a
+       fall and a rise through each of the 22 inputs with every other input
+       high, and the whole word down and up, and takes the least margin
+       over every output that moves. In ``signoff run`` on commit 6964e75
+       the least margin came from d[0], the slowest input, at every corner.
    * - 6
      - The resistance of Mn2 rose 35% from 25 to 125 C while a nand4 chain
        slowed 4.5% and the threshold-set part of the delay fell 28%. Their
@@ -184,7 +191,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - medium
      - Data and request path delays are each compared with OpenSTA at 50%,
        within 15%.
-     - Not built yet: the margin hand check comes with *Bundled stage*.
+     - The stage bench runs OpenSTA on the routed block with the corner's
+       Liberty and compares its slowest data path and the request path with
+       the same launch at 50%; the rows stage_sta_data and
+       stage_sta_request hold both within 15% at tt (-2.72% and -4.75% in
+       ``signoff run`` on commit 6964e75, doc/block.md, Hand check).
    * - 11
      - The kit's dlygate4sd3_1 gives about 0.59 ns, so no chain of them has
        dlyr_m's 2 ns delay, and two in series give 0.83 ns, below the 0.9 ns
@@ -202,10 +213,14 @@ and tiehilo, and the routed stage grown to use every core cell) and
        take 1.90 ns, so in a running pipeline req rises 50 ps early.
      - high
      - The stage bench repeats each launch after the least low time that
-       the datasheet gives (min_pulse_width_low on A) as well as after
-       20 ns, and reports the least margin of both. No delay cell exists
-       yet, so this was not simulated.
-     - Not built yet: the stage bench comes with *Bundled stage*.
+       the delay cell's guide permits (1 ns; Liberty carries no
+       min_pulse_width_low, see ``library:liberty:dlyr_m_pulse_width``) as
+       well as after 20 ns, and reports the least margin of both.
+     - The stage bench's second run, with 1 ns low before each launch and
+       a lead-in request so that the first launch follows 1 ns low too
+       (test stage-schedule-short). In ``signoff run`` on commit 6964e75
+       the request after 1 ns low came 1.8 ps sooner at tt and 4.7 ps at
+       ss, and the least margin stayed with a 20 ns launch.
    * - 13
      - The locked recovery rows had max = 5 and no min. A short low phase
        makes the delay shorter (-6.4% in the first candidate), so a row
@@ -232,7 +247,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The stage bench adds launches in which the whole input word changes
        from all low to all high and back, and takes them into the least
        margin.
-     - Not built yet: the stage bench comes with *Stage bench*.
+     - The stage bench's launches word fall and word rise, after both low
+       times. In ``signoff run`` on commit 6964e75 the whole-word rise
+       settled q[2] 21.0 ps sooner than the rise through d[0] alone after
+       20 ns low at tt, and gave a margin above the least at every
+       corner.
    * - 15
      - With the delay instances' dont_touch removed, the resizer removes the
        delay cells and the flow's last step stopped on the missing masters.
@@ -245,9 +264,10 @@ and tiehilo, and the routed stage grown to use every core cell) and
        there and as a changed stage margin.
      - block/flow.tcl (*Routed block*) writes its DEF and ODB whatever
        masters remain and checks none, and stops only on a tool error
-       (test block-flow-unknown-master). That a lost delay cell shows as a
-       changed margin comes with the dont_touch fault of *Stage bench*;
-       until then signoff/pending holds ``library:review:15``.
+       (test block-flow-unknown-master). With the dont_touch fault the
+       flow writes the block without the delay (test
+       block-fault-no-dont-touch), and the stage margin moves from 312.2
+       to -1596.6 ps at tt (``signoff run`` on commit 6964e75).
    * - 16
      - With every other instance dont_touch, the resizer kept a delay cell
        between buf_2 and buf_8 even with its path failing a 0.3 ns clock, so
@@ -263,16 +283,24 @@ and tiehilo, and the routed stage grown to use every core cell) and
        with no other cell, the blanket dont_touch in block/flow.tcl leaves
        the delay out, and block/stage.sdc gives the request path 1.6 ns
        against its 2.0 ns, so ``repair_timing`` reports it (RSZ-0062).
-       The extraction with ``ext2spice short resistor`` and the port check
-       come with *Stage bench*; until then signoff/pending holds
-       ``library:review:16``.
+       *Stage bench*: the bench extracts with ``ext2spice short
+       resistor``, connects ports by name and fails on a missing or unknown
+       one (tests stage-nodes-missing and stage-nodes-unknown). Test
+       block-fault-no-dont-touch applies the fault's patch, runs the flow,
+       and finds no at12t_dlyr_m, req_in and req_out both on one net, and
+       both ports in the bench's extraction.
    * - 17
      - Each path may lie 15% off in the hand check, so a wrong sign, a 10%
        point taken from the wrong rail or a doubled margin all pass it.
      - high
      - The margin code is tested on PWL waveforms with known crossings,
        both data edges, at 1.8 and 1.6 V, exact to 1 ps.
-     - Not built yet: the stage bench's own tests come with *Stage bench*.
+     - tests/stage.test runs the bench's deck, ngspice, waveform reader
+       and margin code on a block of PWL outputs: request after and before
+       the data, both data edges at different slopes, 1.8 V after 20 ns
+       low and 1.6 V after 1 ns low, every margin within 1 ps of the
+       hand-worked one, and a data edge that settles exactly as req_out
+       crosses 50% and 1 ps later.
    * - 18
      - One STA path per output can miss the worst launch, because an
        extraction can reorder paths that OpenSTA puts within a few percent
@@ -280,14 +308,16 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - high
      - The bench launches through every sensitisable input of each output's
        cone.
-     - Not built yet: *Stage bench*.
+     - The stage bench's launch list (test stage-launches): every input
+       of every cone, both edges, with the others high.
    * - 19
      - A whole-word launch on a deeper gate cannot be built, because a nand4
        fed through buf_2 from another nand4 never starts all low.
      - medium
      - A launch is a change of the whole input word at the ports, and
        deeper gates see what that gives them.
-     - Not built yet: *Stage bench*.
+     - The stage bench's launches are words at the ports (tests
+       stage-launches and stage-function).
    * - 20
      - The platform's power grid script stopped with PDN-0185 on a 7-row
        core, 28.56 um high, before any DEF was written.

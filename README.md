@@ -84,7 +84,9 @@ The cause is the cell set, not the file. The PDK's typical sky130_fd_sc_hd Liber
 
 ## Bundled stage
 
-`make block` places and routes at12t_stage, a bundled-data stage on the at12t row, with OpenROAD and the sky130hd platform, and Magic writes its GDS. Its data path is the carry chain of a 22-bit incrementer in at12t_nand4_1, at12t_inv_1 and at12t_buf_2, and its request runs from req_in through at12t_dlyr_m alone to req_out. Taps and fill are placed by the flow, so the block uses every row cell of the library, and `signoff`'s routed check runs the PDK's DRC and LVS on it in CI. In OpenSTA at tt its slowest data path takes 1.568 ns after routing and the request 2.006 ns, so the stage is sized for a margin of about 0.44 ns. `doc/block.md` gives its ports, the flow's steps, a picture of the floorplan and the results; the margin in ngspice on the extracted block comes with the stage bench.
+`make block` places and routes at12t_stage, a bundled-data stage on the at12t row, with OpenROAD and the sky130hd platform, and Magic writes its GDS. Its data path is the carry chain of a 22-bit incrementer in at12t_nand4_1, at12t_inv_1 and at12t_buf_2, and its request runs from req_in through at12t_dlyr_m alone to req_out. Taps and fill are placed by the flow, so the block uses every row cell of the library, and `signoff`'s routed check runs the PDK's DRC and LVS on it in CI. In OpenSTA at tt its slowest data path takes 1.568 ns after routing and the request 2.006 ns, so the stage is sized for a margin of about 0.44 ns. `doc/block.md` gives its ports, the flow's steps, a picture of the floorplan and the results.
+
+The stage bench (`benches/stage.tcl`) extracts the routed block with Magic and simulates it in ngspice at each corner of the specification: for every input, a fall and a rise with the others high, and the whole word down and up, each launched with the request after 20 ns and after 1 ns low. It prints the least time by which req_out rises after the data settles within 10% of its rail, which the row stage_margin holds at or above 0 at tt and ss. `signoff run` on commit 6964e75 measured 312.2 ps at tt, 640.7 ps at ss and 127.6 ps at ff, and the slowest data path and the request path came within 2.7% and 4.8% of OpenSTA's at tt. With the planted fault that drops the delay cell's dont_touch, the margin falls to -1596.6 ps at tt. Run it yourself with `make stage` (`CORNER=ss_100C_1v60` for another corner).
 
 ## Delay cell
 
@@ -198,7 +200,7 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 | Magic 8.3 with the sky130A set-up | drawing every cell, GDS and LEF |
 | netgen, ngspice 45, KLayout | called by `signoff` for LVS, simulation and the PDK's DRC deck; ngspice also runs the characteriser and the benches |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the delay cell's Verilog model |
-| OpenROAD, with the sky130hd platform of the OpenROAD flow under `FLOW_HOME` | placing and routing the bundled stage (`make block`) and the tests of the examples under Using the library |
+| OpenROAD, with the sky130hd platform of the OpenROAD flow under `FLOW_HOME` | placing and routing the bundled stage (`make block`), the stage bench's OpenSTA hand check, and the tests of the examples under Using the library |
 | OpenSTA (`sta`) and Yosys | the tests of the examples under Using the library |
 | GNU make, bash, tclsh 8.6 | the build, the benches and CI |
 
@@ -206,11 +208,11 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 142ab5a ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the seven cells, the routed check passes on the bundled stage (every row cell used, DRC and LVS clean), at12t_dlyr_m meets its five specification rows at every corner, and the tap and the fill cells meet their own rows. What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 142ab5a ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the seven cells, the routed check passes on the bundled stage (every row cell used, DRC and LVS clean), at12t_dlyr_m meets its five specification rows at every corner, the tap and the fill cells meet their own rows, and the bundled stage meets stage_margin at tt and ss (and the stretch row stage_margin_fast at ff). What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
-| spec | no at12t_dlyr_s or at12t_dlyr_l, no track bench and no stage bench yet |
+| spec | no at12t_dlyr_s or at12t_dlyr_l and no track bench yet |
 
 The project's own open rows include the logic cells' leakage, which is still up to 8 times the PDK cells' at tt and 236 times at ss (see Cells), four points between the Liberty grid's points where inv_1's fall misses a fresh simulation (see `doc/characterisation.rst`), and the delay cell's low pulse width, which the arcs check cannot judge on a combinational cell, so the Liberty carries none.
 

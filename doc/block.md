@@ -17,7 +17,7 @@ which draws the cells (`make cells`), runs `block/flow.tcl` in OpenROAD and `blo
 | flow.log, gds.log | the two tools' logs, with the reports quoted below |
 | at12t_stage.route_drc.rpt | the detailed router's violations (empty when there is none) |
 
-`make test` runs `make block` before `signoff run`, and `signoff/at12t.toml` names the ODB and the GDS in its `[routed]` table.
+`make test` runs `make block` before the Tcl tests and `signoff run`, and `signoff/at12t.toml` names the ODB and the GDS in its `[routed]` table.
 
 ## What the stage computes
 
@@ -117,16 +117,117 @@ OpenSTA with the typical Liberty gives these path delays, from the input port's 
 | req_in to req_out, rising | 1.997 | 2.006 |
 | Expected margin: request less slowest data | 0.587 | 0.438 |
 
-The stage is sized for that margin at tt. It is an estimate at 50% points on a single worst path. The stage bench (the next issue) measures the margin in ngspice on the extracted block, at tt and ss, from the time at which each data output settles within 10% of its rail, through every sensitisable input and after a short low phase of the request, so expect its figure to be smaller.
+The stage is sized for that margin at tt. It is an estimate at 50% points on a single worst path; the stage bench below measures the margin itself.
+
+## Stage bench
+
+The stage bench (`benches/stage.tcl`) measures what the library exists for: the least time by which req_out rises after the data that came with the request has settled. `signoff` runs it at each corner as the command bench `stage` and judges its figure `stage.margin_ps` against the rows stage_margin (tt and ss) and stage_margin_fast (ff, a stretch row). You can run it yourself at one corner with
+
+    make stage                        # tt_025C_1v80
+    make stage CORNER=ss_100C_1v60
+
+which builds the block and prints every figure; the run folder holds the extraction, the decks, the waveforms and the table of every launch (`command.log`).
+
+### Extraction
+
+The bench extracts `build/block/at12t_stage.gds` with Magic into its run folder, with the cells' settings (`extract do local`, `ext2spice lvs`, `cthresh 0`, `extresist` at threshold 0 and tolerance 1e-6) and `ext2spice short resistor`, so that two ports joined into one net stay two ports. It flattens the block after erasing the cells' own labels, because their names repeat in every instance, and it connects the extracted subcircuit's ports by name: a missing or unknown port fails the run. It never matches the block against a schematic, so it still runs when the block has lost a cell.
+
+Two nets keep their capacitance but get no resistance:
+
+| Nets | Reason |
+|---|---|
+| VDD and VSS | On the block's mesh of met1 rails and met4 and met5 straps, `extresist` wrote up to 1.0 kohm from the VDD pin and 3.7 kohm from the VSS pin to a transistor's terminal, where the rails and straps give about 10 ohm by hand. That network also took 12 CPU minutes a corner. |
+| any net that reaches no transistor | Magic 8.3.629 stops with a segmentation fault in `extresist` on such a net, which the request becomes when the delay cell is lost. |
+
+The supply nets lose the resistance of the cells' own rails with the mesh, which makes the delay cell faster. At tt, in `make stage` runs on commit 6964e75:
+
+| Netlist | Request delay, 20 ns low (ps) | Slowest data, 50% (ps) | Least margin (ps) |
+|---|---|---|---|
+| The block, every net with resistance, the supply mesh included | 1960.9 | 1595.8 | 286.2 |
+| The block as the bench extracts it, VDD and VSS with no resistance | 1910.5 | 1525.1 | 312.2 |
+| at12t_dlyr_m alone, from `signoff`'s netlist (the Liberty's) | 1999.7 | | |
+
+The bench therefore also runs at12t_dlyr_m alone from the netlist that `signoff` extracts, on the same request, and prints its delay as `cell_request_ps`. The hand check below bounds the difference.
+
+### Launches
+
+A launch changes the whole input word at the ports from one token to the next, at the same time as req_in rises. The stage's outputs are ANDs of the low 4, 13 and 22 inputs, so an input is sensitised when every other input is high. The bench launches, for each of the 22 inputs, a fall from the all-high word and the rise back, which moves every output whose cone holds that input, and then the whole word from all high to all low and back: 46 launches. It makes them once with req_in low for 20 ns before each launch and once with 1 ns, the least low time that the delay cell's guide permits, in two ngspice runs of one thread each. The short run starts with one request that changes nothing, so that its first launch also follows a 1 ns low phase.
+
+Every input ramps in 0.1 ns and every output carries 10 fF, as `block/stage.sdc` gives. req_in stays high for 8 ns, more than twice the slowest request at ss. For each launch and each output that moves, the bench takes
+
+| Time | Definition |
+|---|---|
+| settle | the last time at which the output enters the band within 10% of its final rail |
+| req_out | the first time at which req_out rises through 50% of VPWR |
+| margin | req_out less settle |
+
+An output that ends outside the band fails the run with its launch named, so a stage that computes a wrong word cannot report a margin. An output that should hold but leaves the band and returns counts as a glitch with its own margin. The least margin over every launch is `stage.margin_ps`.
+
+### Results
+
+From `signoff run signoff/at12t.toml` on commit 6964e75 (two cores). Times are from the 50% point of the launch's input ramp. The slowest launch at every corner is the rise of d[0], the carry input of the first group, through all seven groups to q[2].
+
+| Corner | Launch | Low (ns) | Output | Settle (ps) | req_out (ps) | Margin (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | d[0] rise, the least | 20 | q[2] rise | 1596.6 | 1908.9 | 312.2 |
+| tt_025C_1v80 | d[0] rise | 1 | q[2] rise | 1590.6 | 1907.1 | 316.6 |
+| tt_025C_1v80 | word rise | 1 | q[2] rise | 1574.9 | 1907.1 | 332.2 |
+| tt_025C_1v80 | d[0] fall, the least falling output | 1 | q[2] fall | 1100.7 | 1907.2 | 806.6 |
+| ss_100C_1v60 | d[0] rise, the least | 20 | q[2] rise | 2548.9 | 3189.7 | 640.7 |
+| ss_100C_1v60 | d[0] rise | 1 | q[2] rise | 2535.3 | 3185.0 | 649.7 |
+| ss_100C_1v60 | word rise | 1 | q[2] rise | 2496.8 | 3184.8 | 688.1 |
+| ss_100C_1v60 | d[0] fall, the least falling output | 1 | q[2] fall | 1571.0 | 3184.9 | 1613.9 |
+| ff_n40C_1v95 | d[0] rise, the least | 20 | q[2] rise | 1086.0 | 1213.6 | 127.6 |
+| ff_n40C_1v95 | d[0] rise | 1 | q[2] rise | 1082.9 | 1212.9 | 130.0 |
+| ff_n40C_1v95 | word rise | 1 | q[2] rise | 1080.1 | 1212.9 | 132.8 |
+| ff_n40C_1v95 | d[0] fall, the least falling output | 1 | q[2] fall | 819.8 | 1213.0 | 393.2 |
+
+| Corner | Least margin (ps) | Row | Verdict |
+|---|---|---|---|
+| tt_025C_1v80 | 312.2 | stage_margin, at least 0 | met |
+| ss_100C_1v60 | 640.7 | stage_margin, at least 0 | met |
+| ff_n40C_1v95 | 127.6 | stage_margin_fast (stretch), at least 0 | met |
+
+Each corner gives 168 rows (84 moving outputs in each run); no output glitched. A 1 ns low phase shortens the request by 1.8 ps at tt and 4.7 ps at ss, and the data of the same launch settles 6 ps sooner at tt and 14 ps sooner at ss after the short phase, so the short-low launches come out a few picoseconds above the long ones. The margin shrinks at ff, because the delay cell speeds up more than the nand4_1 chain from tt to ff (1213.6 against 1908.9 ps, 0.64 times, while the data takes 0.68 times as long).
+
+### Hand check
+
+At each corner the bench runs OpenSTA on the routed ODB with the corner's Liberty, the flow's OpenRCX SPEF and `block/stage.sdc`, takes its slowest data path and the request path, and compares their 50% delays with those of the same launch in ngspice (the single-input launch through OpenSTA's start point and edge, after 20 ns low, at OpenSTA's end point). The rows stage_sta_data and stage_sta_request in `signoff/at12t.toml` hold both within 15% at tt.
+
+| Corner | Path | Bench (ps) | OpenSTA (ps) | Difference |
+|---|---|---|---|---|
+| tt_025C_1v80 | d[0] rise to q[2] | 1525.1 | 1567.8 | -2.72% |
+| tt_025C_1v80 | req_in to req_out | 1910.5 | 2005.8 | -4.75% |
+| ss_100C_1v60 | d[0] rise to q[2] | 2455.9 | 2507.0 | -2.04% |
+| ss_100C_1v60 | req_in to req_out | 3191.6 | 3328.7 | -4.12% |
+| ff_n40C_1v95 | d[0] rise to q[2] | 1027.9 | 1081.7 | -5.06% |
+| ff_n40C_1v95 | req_in to req_out | 1214.5 | 1282.9 | -5.33% |
+
+The hand check compares each path at 50%, so it cannot see a wrong sign or threshold in the margin itself. The margin code is therefore tested on PWL waveforms with known crossings (`tests/stage.test`): request after and before the data, both data edges, 1.8 V with 20 ns low and 1.6 V with 1 ns low, every margin within 1 ps of the hand-worked one, the least picked from early and late launches, a launch that settles exactly as req_out crosses 50% (0 ps) and 1 ps later (-1 ps), an output ending at 90.1% and at 89.9% of VPWR, missing, garbled and truncated waveforms, a missing and an unknown port, and extractions that write no netlist.
+
+### The dont_touch fault
+
+The planted fault `tests/faults/no_dont_touch.patch` deletes the delay instance's own `set_dont_touch` line from `block/flow.tcl`. The resizer then removes at12t_dlyr_m as a buffer (RSZ-0026), and req_in and req_out become one net; with `ext2spice short resistor` the bench still sees both ports, joined by a 0 ohm resistor (test block-fault-no-dont-touch). Two `[[fault]]` entries rebuild the block with the patch: no_dont_touch must fail stage_margin, and no_dont_touch_routed must fail the routed check, which misses the delay cell.
+
+In the same `signoff run` (commit 6964e75) both entries were caught:
+
+| Fault | Corner | Request delay (ps) | Least margin (ps) | Catch |
+|---|---|---|---|---|
+| no_dont_touch | tt_025C_1v80 | 0.0, a wire | -1596.6, at d[0] rise to q[2] | stage_margin fails |
+| no_dont_touch | ss_100C_1v60 | 0.0, a wire | -2548.9, at d[0] rise to q[2] | stage_margin fails |
+| no_dont_touch_routed | | | | routed fails, 9 of 10 items |
+
+The data path is unchanged by the fault (1525.1 ps at tt, as without it), so the margin moves by exactly the lost request delay.
 
 ## Sign-off
 
 `signoff run signoff/at12t.toml` passes the routed check (the README's CI section names the run): the block uses every row cell of the library as it is drawn now (at12t_inv_1, at12t_buf_2, at12t_nand4_1, at12t_tap, at12t_fill_1, at12t_fill_2 and at12t_dlyr_m), Magic's and KLayout's DRC found no violation, and LVS matched 110 devices. signoff notes that it does not check the block's timing, antennas or density there.
 
+The spec check judges the stage bench's rows (stage_margin at tt and ss, stage_margin_fast at ff, stage_sta_data and stage_sta_request at tt), and the faults check rebuilds the block with the dont_touch fault. In CI the bench adds about 7 minutes on two cores to `signoff run` (see the README's CI section).
+
 What is not built yet:
 
 | Item | Where it is listed |
 |---|---|
-| the stage bench, its margin at tt and ss, and at ff as a stretch row | `at12t:spec:stage_margin` and `library:stretch:stage_margin_fast` in `signoff/pending` |
-| the planted fault that removes the delay cell's dont_touch | `library:fault:no_dont_touch` |
 | at12t_inv_4, at12t_buf_8, at12t_tiehilo, at12t_dlyr_s and at12t_dlyr_l in the stage | their `library:cell:` rows; each joins the block in the issue that adds it |
+| the cells' own rail resistance in the stage bench's extraction | the supply nets keep no resistance (see Extraction); no pending row, as no row of the specification names it |
