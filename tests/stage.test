@@ -291,7 +291,7 @@ tcltest::test stage-extract-block {the routed block extracts with all its ports,
 } -result {29 114 1}
 
 tcltest::test stage-sta-report {OpenSTA's slowest data path and the request path are read with their start edge} -body {
-    set path tests/cases/stage/sta_tt.log
+    set path tests/cases/stage/sta_tt.txt
     set paths [stage::sta_paths [spice::read_text stage_test $path report] $path]
     list [dict get $paths data start] [dict get $paths data edge] [dict get $paths data end] \
         [format %.4f [expr {[dict get $paths data arrival] * 1e9}]] \
@@ -299,12 +299,12 @@ tcltest::test stage-sta-report {OpenSTA's slowest data path and the request path
 } -result {{d[0]} rise {q[2]} 1.5678 req_in 2.0058}
 
 tcltest::test stage-sta-one-path {a report with one path fails} -body {
-    set text [spice::read_text stage_test tests/cases/stage/sta_tt.log report]
+    set text [spice::read_text stage_test tests/cases/stage/sta_tt.txt report]
     stage::sta_paths [string range $text 0 [string first "Startpoint: req_in" $text]-1] one.log
 } -returnCodes error -result {stage: one.log holds 1 paths, not the data and request paths}
 
 tcltest::test stage-sta-no-edge {a path whose start has no edge fails} -body {
-    set text [spice::read_text stage_test tests/cases/stage/sta_tt.log report]
+    set text [spice::read_text stage_test tests/cases/stage/sta_tt.txt report]
     stage::sta_paths [string map {"^ d\[0\] (in)" "d\[0\] (in)"} $text] edge.log
 } -returnCodes error -result {stage: edge.log: no edge of the data path's start d[0]}
 
