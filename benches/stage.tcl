@@ -21,9 +21,17 @@ namespace eval stage {
     variable width 22
     variable outputs {q[0] 4 q[1] 13 q[2] 22}
 
-    # Drive and load of block/stage.sdc (ns, F)
-    variable ramp 0.1
+    # Drive and load of block/stage.sdc (ns, F). Its 0.1 ns input
+    # transition is a 20% to 80% time in the Liberty's thresholds, so the
+    # whole ramp takes 0.1 / 0.6 ns.
+    variable ramp [expr {0.1 / 0.6}]
     variable load 10e-15
+
+    # Supply nodes that the pin reaches through resistors below 20 ohm are
+    # the power mesh (met1 rails, straps and vias), which is made ideal;
+    # the cells' contacts down to li1 and diffusion lie above that
+    variable supplies {VDD VSS}
+    variable mesh_ohms 20
 
     # Request phases (ns). The long low phase is the characteriser's; 1 ns
     # is the least low time that the delay cell's guide permits. Every high
@@ -156,7 +164,7 @@ proc stage::stimulus {schedule} {
 proc stage::pwl {points} {
     set text ""
     foreach {time level} $points {
-        append text [format " %.4fn %s" $time [expr {$level ? "{vdd}" : "0"}]]
+        append text [format " %.6fn %s" $time [expr {$level ? "{vdd}" : "0"}]]
     }
     return "pwl($text)"
 }
@@ -227,12 +235,10 @@ if {[catch {
     ext2spice short resistor
     extract all
 
-    # leave the supply mesh, and any net that no transistor touches (the
-    # request as one wire when the delay is lost), out of extresist
+    # leave any net that no transistor touches (the request as one wire
+    # when the delay is lost) out of extresist
     extresist threshold 0
     extresist tolerance 1e-6
-    extresist ignore VDD
-    extresist ignore VSS
     set channel [open @FLAT@.ext]
     set lines [split [read $channel] \n]
     close $channel
@@ -286,6 +292,101 @@ exit 0
         error "stage: Magic wrote no netlist of $design, see $log"
     }
     return $netlist
+}
+
+# Return a node's net: Magic names the pieces of a net NET.tN and NET.nN
+proc stage::net_of {node} {
+    regsub {\.[tn][0-9]+$} $node "" net
+    return $net
+}
+
+# Write a copy of the netlist in which every node of a supply that its
+# pin reaches through resistors below the limit is the pin itself, and
+# return its path and the number of nodes merged for each supply. Magic
+# gives a mesh of rails and straps hundreds of small resistors, which
+# made each corner take four times as long as the bench without them.
+proc stage::merge_mesh {netlist path} {
+    variable supplies
+    variable mesh_ohms
+    set text [spice::read_text stage $netlist "extracted block"]
+    regsub -all {\n\+} $text " " text
+    set lines [split $text \n]
+
+    # link the supplies' nodes by their small resistors
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase r* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] < 4 || ![string is double -strict [lindex $words 3]]} {
+            error "stage: $netlist: garbled resistor '$line'"
+        }
+        lassign $words name a b ohms
+        set net [net_of $a]
+        if {$net in $supplies && [net_of $b] eq $net && $ohms < $mesh_ohms} {
+            lappend links($a) $b
+            lappend links($b) $a
+        }
+    }
+
+    # walk each mesh from its pin
+    set merged {}
+    foreach supply $supplies {
+        set count 0
+        set queue [list $supply]
+        set seen($supply) 1
+        while {[llength $queue]} {
+            set queue [lassign $queue node]
+            if {![info exists links($node)]} {
+                continue
+            }
+            foreach other $links($node) {
+                if {![info exists seen($other)]} {
+                    set seen($other) 1
+                    set alias($other) $supply
+                    incr count
+                    lappend queue $other
+                }
+            }
+        }
+        dict set merged $supply $count
+    }
+
+    # rename the merged nodes, and drop what now joins a node to itself
+    set out {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind in {r c}} {
+            set a [lindex $words 1]
+            set b [lindex $words 2]
+            if {[info exists alias($a)]} {
+                set a $alias($a)
+            }
+            if {[info exists alias($b)]} {
+                set b $alias($b)
+            }
+            if {$a eq $b} {
+                continue
+            }
+            set line [join [lreplace $words 1 2 $a $b]]
+        } elseif {$kind eq "x"} {
+            set first [lsearch -glob $words *=*]
+            set last [expr {($first < 0 ? [llength $words] : $first) - 2}]
+            for {set index 1} {$index <= $last} {incr index} {
+                set node [lindex $words $index]
+                if {[info exists alias($node)]} {
+                    set words [lreplace $words $index $index $alias($node)]
+                }
+            }
+            set line [join $words]
+        }
+        lappend out $line
+    }
+    set channel [open $path w]
+    puts $channel [join $out \n]
+    close $channel
+    return [list $path $merged]
 }
 
 # Return the block's port -> deck node. Every port of the stage must be
@@ -813,7 +914,11 @@ proc stage::main {} {
     set vdd [spice::number stage [environment SIGNOFF_VDD] SIGNOFF_VDD]
 
     say "extracting $gds"
-    set netlist [extract $gds [file join $folder extract]]
+    set extracted [extract $gds [file join $folder extract]]
+    lassign [merge_mesh $extracted [file join $folder extract mesh_ideal.spice]] netlist merged
+    dict for {supply count} $merged {
+        say "made $count nodes of $supply within $stage::mesh_ohms ohm of its pin ideal"
+    }
     lassign [simulate $header $netlist $cell_netlist $folder $vdd] rows alone
 
     puts "stage: launches at $corner (times from the launch's 50% point)"

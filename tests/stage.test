@@ -282,13 +282,44 @@ tcltest::test stage-extract-no-netlist {extraction of a GDS without the stage wr
     stage::extract build/gds/at12t_inv_1.gds [stage_test::folder extract_wrong]
 } -returnCodes error -match glob -result {stage: Magic wrote no netlist of at12t_stage (stage: extraction failed: the GDS holds no cell at12t_stage), see *extract.log}
 
-tcltest::test stage-extract-block {the routed block extracts with all its ports, its transistors and wire resistance on its signals} -body {
-    set netlist [stage::extract build/block/at12t_stage.gds [stage_test::folder extract_block]]
+tcltest::test stage-extract-block {the routed block extracts with all its ports, its transistors and wire resistance on its signals and rails, and keeps the rails once the mesh is merged} -body {
+    set folder [stage_test::folder extract_block]
+    set netlist [stage::extract build/block/at12t_stage.gds $folder]
     set text [spice::read_text stage_test $netlist netlist]
     set devices [regexp -all -line {^X\S+ .* sky130_fd_pr__[np]fet_01v8} $text]
     set wires [regexp -all -line {^R\S+ (d|q|req_)\S* } $text]
-    list [llength [dict keys [stage::nodes $netlist]]] $devices [expr {$wires > 20}]
-} -result {29 114 1}
+    set rails [regexp -all -line {^R\S+ (VDD|VSS)\S* } $text]
+    lassign [stage::merge_mesh $netlist [file join $folder merged.spice]] merged counts
+    set left [regexp -all -line {^R\S+ (VDD|VSS)\S* } [spice::read_text stage_test $merged merged]]
+    list [llength [dict keys [stage::nodes $merged]]] $devices [expr {$wires > 20}] \
+        [expr {[dict get $counts VDD] > 100 && [dict get $counts VSS] > 100}] [expr {$left > 100 && $left < $rails}]
+} -result {29 114 1 1 1}
+
+tcltest::test stage-mesh-merge {supply nodes that the pin reaches through resistors below 20 ohm become the pin, and nothing past them} -body {
+    set folder [stage_test::folder mesh]
+    set lines {
+        ".subckt at12t_stage_flat VDD VSS a"
+        "R1 VDD VDD.n1 1"
+        "R2 VDD.n1 VDD.n2 19.9"
+        "R3 VDD.n2 VDD.t1 20.1"
+        "R4 VDD.n1 VDD.t2 5"
+        "R5 VSS VSS.n1 100"
+        "R6 a.n1 a 1"
+        "X0 VDD.t1 a VDD.n2 VDD.t2 sky130_fd_pr__pfet_01v8 w=1 l=0.15"
+        "C1 VDD.n1 VDD 1f"
+        "C2 VDD.t1 0 1f"
+        ".ends"
+    }
+    set netlist [stage_test::write [file join $folder block.spice] [join $lines \n]\n]
+    lassign [stage::merge_mesh $netlist [file join $folder merged.spice]] path merged
+    list $merged [split [string trim [spice::read_text stage_test $path merged]] \n]
+} -result {{VDD 3 VSS 0} {{.subckt at12t_stage_flat VDD VSS a} {R3 VDD VDD.t1 20.1} {R5 VSS VSS.n1 100} {R6 a.n1 a 1} {X0 VDD.t1 a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15} {C2 VDD.t1 0 1f} .ends}}
+
+tcltest::test stage-mesh-garbled {a resistor without a value fails} -body {
+    set folder [stage_test::folder mesh_garbled]
+    set netlist [stage_test::write [file join $folder block.spice] ".subckt at12t_stage_flat VDD\nR1 VDD VDD.n1 ohms\n.ends\n"]
+    stage::merge_mesh $netlist [file join $folder merged.spice]
+} -returnCodes error -match glob -result {stage: *block.spice: garbled resistor 'R1 VDD VDD.n1 ohms'}
 
 tcltest::test stage-sta-report {OpenSTA's slowest data path and the request path are read with their start edge} -body {
     set path tests/cases/stage/sta_tt.txt
