@@ -304,7 +304,7 @@ proc stage::net_of {node} {
 # pin reaches through resistors below the limit is the pin itself, and
 # return its path and the number of nodes merged for each supply. Magic
 # gives a mesh of rails and straps hundreds of small resistors, which
-# made each corner take four times as long as the bench without them.
+# made the simulation take about twice as long.
 proc stage::merge_mesh {netlist path} {
     variable supplies
     variable mesh_ohms

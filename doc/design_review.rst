@@ -25,7 +25,14 @@ wire resistance. Rows 45 to 49 come from a review of the characteriser on
 commit f7c88e0, by a helper who had no part in it: it ran the decks again
 at the grid's midpoints, at finer steps, longer windows and other slews,
 read the Liberty into OpenSTA and Yosys, and ran the tap bench on an empty
-tap. Each row gives a case that
+tap. Rows 50 to 59, on a characterisation shortcut and the mismatch study,
+belong to the issues on the measurement code and the mismatch study, and
+join this table with them. Rows 60 to 62 come from a
+review of the stage bench on commit 6964e75, by a helper who had no part
+in it: it extracted the routed block with and without the supply mesh's
+resistance, solved the supply networks for the resistance from each pin
+to every node, cut a rail from its strap in the GDS, and ran the bench at
+tt and ss with each netlist and with the SDC's input ramp. Each row gives a case that
 breaks the architecture as it stood, how severe it is, what was changed, and
 the test or run that covers it. Where that test does not exist yet, the row
 names the issue that builds it, and signoff/pending holds a
@@ -92,7 +99,7 @@ and tiehilo, and the routed stage grown to use every core cell) and
        no_dont_touch_routed (*Stage bench*) delete the delay instance's
        own dont_touch line: the resizer removes the delay, and both
        stage_margin and the routed check fail (``signoff run`` on commit
-       6964e75).
+       151f892).
    * - 3
      - With Mn6's gate floating, S3 is never pulled down and Y stays low, so
        the low-level row passes and the rise measure finds no edge, which
@@ -125,8 +132,9 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The stage bench (benches/stage.tcl, *Stage bench*) launches a
        fall and a rise through each of the 22 inputs with every other input
        high, and the whole word down and up, and takes the least margin
-       over every output that moves. In ``signoff run`` on commit 6964e75
-       the least margin came from d[0], the slowest input, at every corner.
+       over every output that moves. In ``signoff run`` on commit 151f892
+       the least margin came from d[0], the slowest input, at tt and ss,
+       and from the whole-word rise at ff.
    * - 6
      - The resistance of Mn2 rose 35% from 25 to 125 C while a nand4 chain
        slowed 4.5% and the threshold-set part of the delay fell 28%. Their
@@ -194,8 +202,8 @@ and tiehilo, and the routed stage grown to use every core cell) and
      - The stage bench runs OpenSTA on the routed block with the corner's
        Liberty and compares its slowest data path and the request path with
        the same launch at 50%; the rows stage_sta_data and
-       stage_sta_request hold both within 15% at tt (-2.72% and -4.75% in
-       ``signoff run`` on commit 6964e75, doc/block.md, Hand check).
+       stage_sta_request hold both within 15% at tt (+2.05% and -2.42% in
+       ``signoff run`` on commit 151f892, doc/block.md, Hand check).
    * - 11
      - The kit's dlygate4sd3_1 gives about 0.59 ns, so no chain of them has
        dlyr_m's 2 ns delay, and two in series give 0.83 ns, below the 0.9 ns
@@ -218,9 +226,11 @@ and tiehilo, and the routed stage grown to use every core cell) and
        well as after 20 ns, and reports the least margin of both.
      - The stage bench's second run, with 1 ns low before each launch and
        a lead-in request so that the first launch follows 1 ns low too
-       (test stage-schedule-short). In ``signoff run`` on commit 6964e75
-       the request after 1 ns low came 1.8 ps sooner at tt and 4.7 ps at
-       ss, and the least margin stayed with a 20 ns launch.
+       (test stage-schedule-short). In ``signoff run`` on commit 151f892
+       the request after 1 ns low came 1.7 ps sooner at tt and 5.0 ps at
+       ss, and the data of the same launch settled sooner too, so the
+       least margin came from a 20 ns launch at tt and ss and a 1 ns
+       launch at ff.
    * - 13
      - The locked recovery rows had max = 5 and no min. A short low phase
        makes the delay shorter (-6.4% in the first candidate), so a row
@@ -248,10 +258,10 @@ and tiehilo, and the routed stage grown to use every core cell) and
        from all low to all high and back, and takes them into the least
        margin.
      - The stage bench's launches word fall and word rise, after both low
-       times. In ``signoff run`` on commit 6964e75 the whole-word rise
-       settled q[2] 21.0 ps sooner than the rise through d[0] alone after
-       20 ns low at tt, and gave a margin above the least at every
-       corner.
+       times. In ``signoff run`` on commit 151f892 the whole-word rise
+       set the least margin at ff (96.1 ps against 98.0 ps or more for
+       every single-input launch), and settled q[2] 19.6 ps sooner than
+       the rise through d[0] alone at tt.
    * - 15
      - With the delay instances' dont_touch removed, the resizer removes the
        delay cells and the flow's last step stopped on the missing masters.
@@ -266,8 +276,8 @@ and tiehilo, and the routed stage grown to use every core cell) and
        masters remain and checks none, and stops only on a tool error
        (test block-flow-unknown-master). With the dont_touch fault the
        flow writes the block without the delay (test
-       block-fault-no-dont-touch), and the stage margin moves from 312.2
-       to -1596.6 ps at tt (``signoff run`` on commit 6964e75).
+       block-fault-no-dont-touch), and the stage margin moves from 278.7
+       to -1676.5 ps at tt (``signoff run`` on commit 151f892).
    * - 16
      - With every other instance dont_touch, the resizer kept a delay cell
        between buf_2 and buf_8 even with its path failing a 0.3 ns clock, so
@@ -710,3 +720,40 @@ and tiehilo, and the routed stage grown to use every core cell) and
        rules.
      - The routed check, on *Routed block*.
 
+   * - 60
+     - The stage bench left VDD and VSS out of ``extresist``, which dropped
+       the cells' own contact and rail resistance along with the mesh. At
+       tt the least margin read 312.2 ps against 287.6 ps with only the
+       mesh made ideal, and at ss 640.7 against 609.7 ps, 25 to 31 ps on
+       the optimistic side. The 1.0 and 3.7 kohm given as the reason were
+       the body ties' resistance; the mesh itself lies within 20 ohm of
+       its pins.
+     - high
+     - Every net keeps its resistance, and only the supply nodes that the
+       pin reaches through resistors below 20 ohm are merged into the pin
+       (286 of VDD and 348 of VSS on this block, where no supply node lies
+       between 20 and 55 ohm).
+     - ``stage::merge_mesh`` in benches/stage.tcl, tests stage-mesh-merge
+       (19.9 and 20.1 ohm on either side of the limit) and
+       stage-extract-block. ``make stage`` on commit 151f892 gave 278.7 ps
+       at tt with the ramp of row 62.
+   * - 61
+     - A VSS rail cut from its met4 strap (13 via shapes erased at x = 17.3
+       to 19.0 um, y = 20.2 to 20.6 um, feeding six cells of the q[2] path)
+       reached VSS only through the taps and the substrate. With ideal
+       supplies the bench read 312.2 ps, as on the intact block; with
+       every resistor kept it read -48.7 ps.
+     - high
+     - As row 60: a cut rail lies kilohms from the pin, so it is not merged
+       and keeps its resistance.
+     - The bench's procedures on that GDS at tt, on commit 151f892: -60.2 ps
+       (word rise after 1 ns low, at q[2]), so stage_margin fails. No test
+       in CI plants this case.
+   * - 62
+     - The bench drove a 0.1 ns ramp from rail to rail, while the SDC's
+       0.1 ns input transition is a 20% to 80% time in the Liberty's
+       thresholds, a 0.167 ns ramp. The margin read 9.3 ps high at tt,
+       and the hand check compared a faster edge with OpenSTA's.
+     - low
+     - The bench's inputs ramp in 0.1 / 0.6 ns.
+     - benches/stage.tcl (``ramp``) and test stage-ramp.

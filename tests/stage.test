@@ -179,6 +179,13 @@ tcltest::test stage-schedule-short {the short run starts with a request that cha
         [format %.4f [expr {[dict get [lindex [stage::schedule 20] 1] start] - [dict get [lindex [stage::schedule 20] 0] end]}]]
 } -result {47 0 lead-in 1.0000 20.0000}
 
+tcltest::test stage-ramp {inputs and req_in ramp in 0.1 / 0.6 ns, the SDC's 20% to 80% transition of 0.1 ns} -body {
+    set stimulus [stage::stimulus [lrange [stage::schedule 20] 0 1]]
+    lassign [lrange [dict get $stimulus req_in] 2 5] start low rise high
+    lassign [lrange [dict get $stimulus {d[0]}] 2 5] from before to after
+    list [format %.5f [expr {$rise - $start}]] $low $high [format %.5f [expr {$to - $from}]] $before $after
+} -result {0.16667 0 1 0.16667 1 0}
+
 tcltest::test stage-margin-late-1v8 {request after the data, both data edges, 1.8 V, 20 ns low: every margin exact to 1 ps} -body {
     set rows [stage_test::run late_1v8 20 1.8 stage_test::late]
     set least [stage::least $rows]

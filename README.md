@@ -86,7 +86,7 @@ The cause is the cell set, not the file. The PDK's typical sky130_fd_sc_hd Liber
 
 `make block` places and routes at12t_stage, a bundled-data stage on the at12t row, with OpenROAD and the sky130hd platform, and Magic writes its GDS. Its data path is the carry chain of a 22-bit incrementer in at12t_nand4_1, at12t_inv_1 and at12t_buf_2, and its request runs from req_in through at12t_dlyr_m alone to req_out. Taps and fill are placed by the flow, so the block uses every row cell of the library, and `signoff`'s routed check runs the PDK's DRC and LVS on it in CI. In OpenSTA at tt its slowest data path takes 1.568 ns after routing and the request 2.006 ns, so the stage is sized for a margin of about 0.44 ns. `doc/block.md` gives its ports, the flow's steps, a picture of the floorplan and the results.
 
-The stage bench (`benches/stage.tcl`) extracts the routed block with Magic and simulates it in ngspice at each corner of the specification: for every input, a fall and a rise with the others high, and the whole word down and up, each launched with the request after 20 ns and after 1 ns low. It prints the least time by which req_out rises after the data settles within 10% of its rail, which the row stage_margin holds at or above 0 at tt and ss. `signoff run` on commit 6964e75 measured 312.2 ps at tt, 640.7 ps at ss and 127.6 ps at ff, and the slowest data path and the request path came within 2.7% and 4.8% of OpenSTA's at tt. With the planted fault that drops the delay cell's dont_touch, the margin falls to -1596.6 ps at tt. Run it yourself with `make stage` (`CORNER=ss_100C_1v60` for another corner).
+The stage bench (`benches/stage.tcl`) extracts the routed block with Magic and simulates it in ngspice at each corner of the specification: for every input, a fall and a rise with the others high, and the whole word down and up, each launched with the request after 20 ns and after 1 ns low. It prints the least time by which req_out rises after the data settles within 10% of its rail, which the row stage_margin holds at or above 0 at tt and ss. `signoff run` on commit 151f892 measured 278.7 ps at tt, 597.6 ps at ss and 96.1 ps at ff, and the slowest data path and the request path came within 2.1% and 2.4% of OpenSTA's at tt. With the planted fault that drops the delay cell's dont_touch, the margin falls to -1676.5 ps at tt. Run it yourself with `make stage` (`CORNER=ss_100C_1v60` for another corner).
 
 ## Delay cell
 

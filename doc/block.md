@@ -132,28 +132,29 @@ which builds the block and prints every figure; the run folder holds the extract
 
 The bench extracts `build/block/at12t_stage.gds` with Magic into its run folder, with the cells' settings (`extract do local`, `ext2spice lvs`, `cthresh 0`, `extresist` at threshold 0 and tolerance 1e-6) and `ext2spice short resistor`, so that two ports joined into one net stay two ports. It flattens the block after erasing the cells' own labels, because their names repeat in every instance, and it connects the extracted subcircuit's ports by name: a missing or unknown port fails the run. It never matches the block against a schematic, so it still runs when the block has lost a cell.
 
-Two nets keep their capacitance but get no resistance:
+Every net keeps the resistance that `extresist` gives it, with two exceptions:
 
-| Nets | Reason |
-|---|---|
-| VDD and VSS | On the block's mesh of met1 rails and met4 and met5 straps, `extresist` wrote up to 1.0 kohm from the VDD pin and 3.7 kohm from the VSS pin to a transistor's terminal, where the rails and straps give about 10 ohm by hand. That network also took 12 CPU minutes a corner. |
-| any net that reaches no transistor | Magic 8.3.629 stops with a segmentation fault in `extresist` on such a net, which the request becomes when the delay cell is lost. |
+| Nets | What the bench does | Reason |
+|---|---|---|
+| VDD and VSS, the power mesh | every supply node that the pin reaches through resistors below 20 ohm is merged into the pin | Magic splits the met1 rails and the met4 and met5 straps into hundreds of small resistors, which made the simulation take about twice as long (27.9 against 14.7 s for the first 60 ns at tt, one core). On this block the mesh lies within 20 ohm of its pins and every other supply node 55 ohm or more away, so the cells' own contacts and rails keep their resistance. |
+| any net that reaches no transistor | no resistance | Magic 8.3.629 stops with a segmentation fault in `extresist` on such a net, which the request becomes when the delay cell is lost. |
 
-The supply nets lose the resistance of the cells' own rails with the mesh, which makes the delay cell faster. At tt, in `make stage` runs on commit 6964e75:
+A rail cut from its strap is not merged, because it then reaches the pin only through the taps and the substrate, kilohms away. At tt the supply model moves the margin as follows, with a 0.1 ns input ramp in the first three rows (design review rows 60 to 62):
 
-| Netlist | Request delay, 20 ns low (ps) | Slowest data, 50% (ps) | Least margin (ps) |
-|---|---|---|---|
-| The block, every net with resistance, the supply mesh included | 1960.9 | 1595.8 | 286.2 |
-| The block as the bench extracts it, VDD and VSS with no resistance | 1910.5 | 1525.1 | 312.2 |
-| at12t_dlyr_m alone, from `signoff`'s netlist (the Liberty's) | 1999.7 | | |
+| Netlist | Request delay, 20 ns low (ps) | Slowest data, 50% (ps) | Least margin (ps) | Run |
+|---|---|---|---|---|
+| every net with resistance, the mesh included | 1960.9 | 1595.8 | 286.2 | `signoff sim` of the bench before commit 6964e75, with no net left out |
+| the mesh ideal, the cells' rails with resistance | 1958.0 | 1591.8 | 287.6 | the design review's run on commit 6964e75 |
+| VDD and VSS with no resistance at all | 1910.5 | 1525.1 | 312.2 | `signoff run` on commit 6964e75 |
+| the bench: the mesh ideal, the SDC's input ramp | 1957.3 | 1600.0 | 278.7 | `make stage` on commit 151f892 |
 
-The bench therefore also runs at12t_dlyr_m alone from the netlist that `signoff` extracts, on the same request, and prints its delay as `cell_request_ps`. The hand check below bounds the difference.
+The bench also runs at12t_dlyr_m alone from the netlist that `signoff` extracts (the Liberty's), on the same request with a 10 fF load, and prints its delay as `cell_request_ps`.
 
 ### Launches
 
 A launch changes the whole input word at the ports from one token to the next, at the same time as req_in rises. The stage's outputs are ANDs of the low 4, 13 and 22 inputs, so an input is sensitised when every other input is high. The bench launches, for each of the 22 inputs, a fall from the all-high word and the rise back, which moves every output whose cone holds that input, and then the whole word from all high to all low and back: 46 launches. It makes them once with req_in low for 20 ns before each launch and once with 1 ns, the least low time that the delay cell's guide permits, in two ngspice runs of one thread each. The short run starts with one request that changes nothing, so that its first launch also follows a 1 ns low phase.
 
-Every input ramps in 0.1 ns and every output carries 10 fF, as `block/stage.sdc` gives. req_in stays high for 8 ns, more than twice the slowest request at ss. For each launch and each output that moves, the bench takes
+Every output carries 10 fF and every input ramps from rail to rail in 0.167 ns, because the 0.1 ns input transition of `block/stage.sdc` is a time from 20% to 80% in the Liberty's thresholds. req_in stays high for 8 ns, more than twice the slowest request at ss. For each launch and each output that moves, the bench takes
 
 | Time | Definition |
 |---|---|
@@ -165,30 +166,29 @@ An output that ends outside the band fails the run with its launch named, so a s
 
 ### Results
 
-From `signoff run signoff/at12t.toml` on commit 6964e75 (two cores). Times are from the 50% point of the launch's input ramp. The slowest launch at every corner is the rise of d[0], the carry input of the first group, through all seven groups to q[2].
+From `signoff run signoff/at12t.toml` on commit 151f892 (two cores). Times are from the 50% point of the launch's input ramp.
 
 | Corner | Launch | Low (ns) | Output | Settle (ps) | req_out (ps) | Margin (ps) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | d[0] rise, the least | 20 | q[2] rise | 1596.6 | 1908.9 | 312.2 |
-| tt_025C_1v80 | d[0] rise | 1 | q[2] rise | 1590.6 | 1907.1 | 316.6 |
-| tt_025C_1v80 | word rise | 1 | q[2] rise | 1574.9 | 1907.1 | 332.2 |
-| tt_025C_1v80 | d[0] fall, the least falling output | 1 | q[2] fall | 1100.7 | 1907.2 | 806.6 |
-| ss_100C_1v60 | d[0] rise, the least | 20 | q[2] rise | 2548.9 | 3189.7 | 640.7 |
-| ss_100C_1v60 | d[0] rise | 1 | q[2] rise | 2535.3 | 3185.0 | 649.7 |
-| ss_100C_1v60 | word rise | 1 | q[2] rise | 2496.8 | 3184.8 | 688.1 |
-| ss_100C_1v60 | d[0] fall, the least falling output | 1 | q[2] fall | 1571.0 | 3184.9 | 1613.9 |
-| ff_n40C_1v95 | d[0] rise, the least | 20 | q[2] rise | 1086.0 | 1213.6 | 127.6 |
-| ff_n40C_1v95 | d[0] rise | 1 | q[2] rise | 1082.9 | 1212.9 | 130.0 |
-| ff_n40C_1v95 | word rise | 1 | q[2] rise | 1080.1 | 1212.9 | 132.8 |
-| ff_n40C_1v95 | d[0] fall, the least falling output | 1 | q[2] fall | 819.8 | 1213.0 | 393.2 |
+| tt_025C_1v80 | d[0] rise, the least | 20 | q[2] rise | 1676.4 | 1955.1 | 278.7 |
+| tt_025C_1v80 | d[0] rise | 1 | q[2] rise | 1669.9 | 1953.4 | 283.6 |
+| tt_025C_1v80 | word rise | 1 | q[2] rise | 1656.3 | 1951.0 | 294.6 |
+| tt_025C_1v80 | d[0] fall, the least falling output | 1 | q[2] fall | 1189.7 | 1954.1 | 764.4 |
+| ss_100C_1v60 | d[0] rise, the least | 20 | q[2] rise | 2642.3 | 3240.0 | 597.6 |
+| ss_100C_1v60 | d[0] rise | 1 | q[2] rise | 2627.3 | 3235.0 | 607.7 |
+| ss_100C_1v60 | word rise | 1 | q[2] rise | 2583.9 | 3231.1 | 647.2 |
+| ss_100C_1v60 | d[0] fall, the least falling output | 1 | q[2] fall | 1669.2 | 3235.1 | 1566.0 |
+| ff_n40C_1v95 | word rise, the least | 1 | q[2] rise | 1155.0 | 1251.1 | 96.1 |
+| ff_n40C_1v95 | word rise | 20 | q[2] rise | 1155.2 | 1251.7 | 96.5 |
+| ff_n40C_1v95 | d[0] fall, the least falling output | 1 | q[2] fall | 900.4 | 1254.1 | 353.8 |
 
 | Corner | Least margin (ps) | Row | Verdict |
 |---|---|---|---|
-| tt_025C_1v80 | 312.2 | stage_margin, at least 0 | met |
-| ss_100C_1v60 | 640.7 | stage_margin, at least 0 | met |
-| ff_n40C_1v95 | 127.6 | stage_margin_fast (stretch), at least 0 | met |
+| tt_025C_1v80 | 278.7 | stage_margin, at least 0 | met |
+| ss_100C_1v60 | 597.6 | stage_margin, at least 0 | met |
+| ff_n40C_1v95 | 96.1 | stage_margin_fast (stretch), at least 0 | met |
 
-Each corner gives 168 rows (84 moving outputs in each run); no output glitched. A 1 ns low phase shortens the request by 1.8 ps at tt and 4.7 ps at ss, and the data of the same launch settles 6 ps sooner at tt and 14 ps sooner at ss after the short phase, so the short-low launches come out a few picoseconds above the long ones. The margin shrinks at ff, because the delay cell speeds up more than the nand4_1 chain from tt to ff (1213.6 against 1908.9 ps, 0.64 times, while the data takes 0.68 times as long).
+Each corner gives 168 rows (84 moving outputs in each run), and no output glitched. At tt and ss the slowest launch is the rise of d[0], the carry input of the first group, through all seven groups to q[2]. At ff it is the whole-word rise, which a bench of single-input launches would have missed. A 1 ns low phase brings the request 1.7 ps sooner at tt and 5.0 ps sooner at ss, and the data of the same launch settles 6.5 and 15.0 ps sooner after it, so the short-low launches come out a few picoseconds above the long ones. The margin shrinks at ff, because the delay cell speeds up more than the nand4_1 chain from tt to ff (its request takes 0.64 times as long, the data 0.69 times).
 
 ### Hand check
 
@@ -196,12 +196,14 @@ At each corner the bench runs OpenSTA on the routed ODB with the corner's Libert
 
 | Corner | Path | Bench (ps) | OpenSTA (ps) | Difference |
 |---|---|---|---|---|
-| tt_025C_1v80 | d[0] rise to q[2] | 1525.1 | 1567.8 | -2.72% |
-| tt_025C_1v80 | req_in to req_out | 1910.5 | 2005.8 | -4.75% |
-| ss_100C_1v60 | d[0] rise to q[2] | 2455.9 | 2507.0 | -2.04% |
-| ss_100C_1v60 | req_in to req_out | 3191.6 | 3328.7 | -4.12% |
-| ff_n40C_1v95 | d[0] rise to q[2] | 1027.9 | 1081.7 | -5.06% |
-| ff_n40C_1v95 | req_in to req_out | 1214.5 | 1282.9 | -5.33% |
+| tt_025C_1v80 | d[0] rise to q[2] | 1600.0 | 1567.8 | +2.05% |
+| tt_025C_1v80 | req_in to req_out | 1957.3 | 2005.8 | -2.42% |
+| ss_100C_1v60 | d[0] rise to q[2] | 2543.8 | 2507.0 | +1.47% |
+| ss_100C_1v60 | req_in to req_out | 3241.7 | 3328.7 | -2.61% |
+| ff_n40C_1v95 | d[0] rise to q[2] | 1092.5 | 1081.7 | +1.00% |
+| ff_n40C_1v95 | req_in to req_out | 1255.5 | 1282.9 | -2.13% |
+
+The delay cell alone, from the netlist that `signoff` extracts, rises in 1997.2 ps at tt, 3318.4 ps at ss and 1274.9 ps at ff (`cell_request_ps`), 2.0%, 2.4% and 1.5% slower than in the block.
 
 The hand check compares each path at 50%, so it cannot see a wrong sign or threshold in the margin itself. The margin code is therefore tested on PWL waveforms with known crossings (`tests/stage.test`): request after and before the data, both data edges, 1.8 V with 20 ns low and 1.6 V with 1 ns low, every margin within 1 ps of the hand-worked one, the least picked from early and late launches, a launch that settles exactly as req_out crosses 50% (0 ps) and 1 ps later (-1 ps), an output ending at 90.1% and at 89.9% of VPWR, missing, garbled and truncated waveforms, a missing and an unknown port, and extractions that write no netlist.
 
@@ -209,21 +211,21 @@ The hand check compares each path at 50%, so it cannot see a wrong sign or thres
 
 The planted fault `tests/faults/no_dont_touch.patch` deletes the delay instance's own `set_dont_touch` line from `block/flow.tcl`. The resizer then removes at12t_dlyr_m as a buffer (RSZ-0026), and req_in and req_out become one net; with `ext2spice short resistor` the bench still sees both ports, joined by a 0 ohm resistor (test block-fault-no-dont-touch). Two `[[fault]]` entries rebuild the block with the patch: no_dont_touch must fail stage_margin, and no_dont_touch_routed must fail the routed check, which misses the delay cell.
 
-In the same `signoff run` (commit 6964e75) both entries were caught:
+In the same `signoff run` (commit 151f892) both entries were caught:
 
 | Fault | Corner | Request delay (ps) | Least margin (ps) | Catch |
 |---|---|---|---|---|
-| no_dont_touch | tt_025C_1v80 | 0.0, a wire | -1596.6, at d[0] rise to q[2] | stage_margin fails |
-| no_dont_touch | ss_100C_1v60 | 0.0, a wire | -2548.9, at d[0] rise to q[2] | stage_margin fails |
+| no_dont_touch | tt_025C_1v80 | 0.0, a wire | -1676.5, at d[0] rise to q[2] | stage_margin fails |
+| no_dont_touch | ss_100C_1v60 | 0.0, a wire | -2642.1, at d[0] rise to q[2] | stage_margin fails |
 | no_dont_touch_routed | | | | routed fails, 9 of 10 items |
 
-The data path is unchanged by the fault (1525.1 ps at tt, as without it), so the margin moves by exactly the lost request delay.
+The data path is unchanged by the fault (1600.1 ps at tt, against 1600.0 ps without it), so the margin moves by the lost request delay.
 
 ## Sign-off
 
 `signoff run signoff/at12t.toml` passes the routed check (the README's CI section names the run): the block uses every row cell of the library as it is drawn now (at12t_inv_1, at12t_buf_2, at12t_nand4_1, at12t_tap, at12t_fill_1, at12t_fill_2 and at12t_dlyr_m), Magic's and KLayout's DRC found no violation, and LVS matched 110 devices. signoff notes that it does not check the block's timing, antennas or density there.
 
-The spec check judges the stage bench's rows (stage_margin at tt and ss, stage_margin_fast at ff, stage_sta_data and stage_sta_request at tt), and the faults check rebuilds the block with the dont_touch fault. In CI the bench adds about 7 minutes on two cores to `signoff run` (see the README's CI section).
+The spec check judges the stage bench's rows (stage_margin at tt and ss, stage_margin_fast at ff, stage_sta_data and stage_sta_request at tt), and the faults check rebuilds the block with the dont_touch fault. In the run on commit 151f892 the spec check took 540 s and the faults check 174 s on two cores, and the whole `signoff run` 717 s (the README's CI section gives the time in CI).
 
 What is not built yet:
 
