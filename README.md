@@ -208,7 +208,7 @@ Each line of `tests/misses` holds a test name (letters, digits, `.`, `_` and `-`
 
 ## Sign-off status
 
-The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 142ab5a ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the seven cells, the routed check passes on the bundled stage (every row cell used, DRC and LVS clean), at12t_dlyr_m meets its five specification rows at every corner, the tap and the fill cells meet their own rows, and the bundled stage meets stage_margin at tt and ss (and the stretch row stage_margin_fast at ff). What keeps the verdict open is on the pending list:
+The library is not signed off yet. `signoff run signoff/at12t.toml` on commit 02817b6 ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass on the seven cells, the routed check passes on the bundled stage (every row cell used, DRC and LVS clean), at12t_dlyr_m meets its five specification rows at every corner, the tap and the fill cells meet their own rows, and the bundled stage meets stage_margin at tt and ss (and the stretch row stage_margin_fast at ff). What keeps the verdict open is on the pending list:
 
 | Check | Why it is open |
 |---|---|
@@ -224,16 +224,18 @@ The project's own open rows include the logic cells' leakage, which is still up 
 
 `.ci/run` installs the Debian packages it uses, checks that every tool and the PDK are present, and runs `make test` from an empty `build/`. Each stage prints its elapsed time.
 
-A whole run of `.ci/run` on a clean clone of commit 142ab5a, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 581 s. The budget is 60 minutes for the whole run, 8 minutes for the characterisation of the three corners, 4 minutes for `make sizing` and 5 minutes for the block flow and its GDS, and it is timed again as the stage bench and the studies are added.
+A whole run of `.ci/run` on a clean clone of commit 02817b6, with HOME set to an empty folder, an `env -i` environment and the run held to two cores (`taskset -c 0,1`), took 1294 s. The budget is 60 minutes for the whole run, 8 minutes for the characterisation of the three corners, 4 minutes for `make sizing`, 5 minutes for the block flow and its GDS and 25 minutes for `signoff run` with its planted faults, and it is timed again as the calibration and the studies are added.
 
 | Stage | Time on two cores |
 |---|---|
-| Cells (`make cells`) | 6 s |
-| Extraction and characterisation (`make lib`) | 230 s |
-| Tcl tests (`make tcltest`), 487 passed and 1 listed miss | 121 s |
-| `make sizing` | 128 s |
+| Cells (`make cells`) | 7 s |
+| Extraction and characterisation (`make lib`) | 306 s |
 | Block flow and GDS (`make block`) | 4 s |
-| `signoff run`, five planted faults included | 91 s |
-| Whole run | 581 s |
+| Tcl tests (`make tcltest`), 516 passed and 1 listed miss | 155 s |
+| `make sizing` | 133 s |
+| `signoff run`, with the stage bench at three corners and seven planted faults | 689 s |
+| Whole run | 1294 s |
+
+In that run the spec check took 505 s, most of it the stage bench, which runs 92 launches at each corner in two ngspice runs, and the faults check 181 s, most of it the dont_touch fault's stage bench at tt and ss.
 
 `make compare`, `make p-length` and `make lib-midpoints` are not part of CI. The comparison page and the p-length page each give the commit and run time of the run that made them (101 s for `make compare` on commit b0f3645, 141 s for `make p-length` on commit 71c87d9).
