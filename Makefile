@@ -114,14 +114,14 @@ tcltest: lib block
 	  echo "tcltest: no clean summary line; see build/tcltest.log"; exit 1; fi; \
 	exit $$status
 
-# delay cell sizing at schematic level: sweeps, nand4_1 chains and the
-# matched cells at every corner; a missed figure must be in signoff/pending
 # the stage bench on the routed block at one corner, as signoff runs it
 # (make stage CORNER=ss_100C_1v60 for another); it prints every figure
 CORNER ?= tt_025C_1v80
 stage: block
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
+# delay cell sizing at schematic level: sweeps, nand4_1 chains and the
+# matched cells at every corner; a missed figure must be in signoff/pending
 sizing:
 	@start=$$(date +%s); \
 	tclsh benches/dlyr_sizing.tcl; \
